@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+MAIN := signoff/jewlna.toml
+BENCHES := rf noise function p1db iip3
+
+.PHONY: all test faults signoff ci gmid blocks crossings clean
+
+all:
+	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0
+	cat build/signoff/jewlna.sim.*/spec/table.md 2>/dev/null || true
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+gmid:
+	$(SIGNOFF) sim $(MAIN) gmid --corner tt
+
+blocks:
+	$(SIGNOFF) sim $(MAIN) bias tank tank_stress --corner tt
+
+signoff:
+	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
+
+ci: test signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* mirror bias of jewlna: reference for m1, enable and the rppd gate feed
+.subckt lna_bias ibias en enb gate vcas vdd vss
+
+* enable inverter
+* sized for about 0.2 pF of switch gates on enb
+xinvp enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xinvn enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* enable switches
+* the diode is closed through xsense, which carries no dc current, so the pin sits at m3's
+* gate voltage and the drop across xpass is taken from m3c's drain headroom instead
+* sense switch: only charges the reference node at turn-on
+xsense ref enb ibias ibias sg13_lv_pmos w=2u l=0.13u ng=1
+* pass switch: about 20 mV at 200 uA with 0.6 V of gate drive, wells on the pin against body effect
+xpass top enb ibias ibias sg13_lv_pmos w=80u l=0.13u ng=40
+
+* mirror reference
+* m2's finger at ratio 20, so node mid tracks vx (about 35 mV lower, as m3c has the smaller vds)
+xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.13u ng=5
+* m1's finger at ratio 20
+xm3 mid ref deg vss sg13_lv_nmos w=12u l=0.13u ng=3
+* 34 ohm, 16 times the dc resistance of the ls model. The rest of m1's source drop is
+* balanced by m3, whose drain sits about 35 mV below vx.
+xrdeg deg vss vss rppd w=10u l=1.05u b=0
+
+* reference decoupling
+* 3 pF, 22 ohm at 2.45 GHz against 1/gm3 of about 300 ohm
+xcref ref vss cap_cmim w=45u l=45u
+
+* gate feed
+* 68 kOhm, at least 60 kOhm at bcs and -40 C, so rg adds under 0.05 dB of nf
+xrg ref gate vss rppd w=0.5u l=134u b=0
+
+* fast start
+* xboost shorts rg until the rc delay on enb has run out, because rg (cin + ct) alone
+* takes over 1 us to settle at the slow corners
+* 104 kOhm and 1.9 pF hold xboost on for 100 to 200 ns, about as long as vcas takes to settle at ss_cold
+xdlyr enb dly vss rppd w=0.5u l=200u b=0
+xdlyc dly vss cap_cmim w=36u l=36u
+* minimum-size inverter
+xlatep late dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xlaten late dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* about 3 kOhm at ss_cold, so the gate node follows ref within about 12 ns
+xboost gate late ref ref sg13_lv_pmos w=4u l=0.13u ng=2
+
+* pull-downs while disabled, minimum size
+xpdref ref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpdgate gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* estimated wire loads until drawn
+cw_ref ref vss 20f
+cw_gate gate vss 5f
+cw_top top vss 10f
+cw_mid mid vss 10f
+cw_enb enb vss 10f
+cw_dly dly vss 5f
+cw_late late vss 5f
+.ends lna_bias

@@ -1,0 +1,32 @@
+* replica stack of jewlna: sets vcas so that vx stays near 0.3 V
+.subckt lna_replica enb vcas vdd vss
+
+* feed
+* on-resistance about 3% of the feed resistor
+xswitch feed enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* 8.3 kOhm, about 40 uA at tt
+xrfeed feed vcas vss rppd w=0.5u l=16u b=0
+
+* cascode replica
+* m2's finger at 4 uA/um at tt. Nearer weak inversion its vgs moves less with the feed
+* current, which swings 3:1 over the corners.
+xm2r vcas vcas xr vss sg13_lv_nmos w=12u l=0.13u ng=3
+
+* lower element
+* long-channel diode near 0.34 V: its vgs rises with vt at ss_cold, where the feed current is lowest
+xlow xr xr vss vss sg13_lv_nmos w=10u l=1u ng=2
+* triode shunt of about 20 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits highest
+xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=3u ng=1
+
+* cascode gate decoupling
+* 5.6 pF, at least 5 pF at bcs
+xdecap vcas vss cap_cmim w=61u l=61u
+
+* pull-down while disabled, minimum size
+xpd vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* estimated wire loads until drawn
+cw_vcas vcas vss 20f
+cw_xr xr vss 5f
+cw_feed feed vss 5f
+.ends lna_replica
