@@ -4,11 +4,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/jewlna.toml
 BENCHES := rf noise function p1db iip3
 
-.PHONY: all test faults signoff ci gmid blocks crossings clean
+.PHONY: all test signoff ci gmid blocks clean
 
 all:
-	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0
-	cat build/signoff/jewlna.sim.*/spec/table.md 2>/dev/null || true
+	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
+	cat build/signoff/typical/spec/table.md
 
 test:
 	$(PYTHON) -m pytest -q tests

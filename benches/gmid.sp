@@ -1,20 +1,17 @@
 gmid: gm/Id, fT and noise parameters of the m1 finger at L = 0.13 um
-.csparam finger_um = 2
-.csparam m1_fingers = 100
-
 * one finger for gm/Id and fT, drain at the cascode node voltage
 vdrain drain 0 dc 0.3
 vgate gate 0 dc 0.6 ac 1
-xfinger drain gate 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1
+xfinger drain gate 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
 
-* the whole m1 at 20 uA/um for its noise parameters, noiseless bench parts
+* the whole m1 at 4 mA for its noise parameters, noiseless bench parts
 vsrc src 0 dc 0 ac 1
 rsrc src s1 100 noisy=0
 lsrc s1 s2 1f
 csrc s2 g1 1
 rfeed g1 vfeed 10meg noisy=0
 vfeed vfeed 0 dc 0.6
-xm1 d1 g1 0 0 sg13_lv_nmos w=200u l=0.13u ng=100 rfmode=1
+xm1 d1 g1 0 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 rload d1 vload 25 noisy=0
 vload vload 0 dc 0.4
 
@@ -41,8 +38,8 @@ let bias_n = 0
 let bias_ma = 0
 
 * gm/Id and fT sweep
-echo "w_um = 2" > gmid.txt
-echo "noise_w_um = 200" >> gmid.txt
+echo "w_um = 4" > gmid.txt
+echo "noise_w_um = 240" >> gmid.txt
 echo "vgs id gm cgg" > gmid.dat
 while sweep_v < 1.001
   alter vgate dc = sweep_v

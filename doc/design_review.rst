@@ -26,8 +26,8 @@ First review
      - Ct is set from Re(Zopt) at the gate with M1's simulated noise parameters, and Lg of 6 to 17 nH
        (Q 40) stands for the bond wire, the package lead and a board inductor. Lg's loss is in the
        noise allocation.
-     - gamma_match row at every corner (noise bench); the simplex search of ``tools/center_input.py``
-       records Ct against the Gamma error.
+     - gamma_match row at every corner (noise bench). ``tools/center_input.py`` prints Ct against the
+       Gamma error for each step of its search.
    * - R2
      - A 3 nH, Q 12 tank with no load resistor gives about 29 dB of gain and an input P1dB of -26 to
        -29 dBm against -25 dBm.
@@ -61,7 +61,8 @@ First review
      - serious
      - M1's width comes from the kit's gm/Id curve at L = 0.13 um, together with Ct and the bias pin's
        compliance.
-     - gmid bench (``make gmid``), datasheet curve, operating point printed by the function bench.
+     - gmid bench (``make gmid``) and the operating point printed by the function bench. The
+       datasheet curve is later work.
    * - R7
      - A configuration of kind models runs no DRC, LVS or PEX, so no drawn layout is ever checked.
      - serious
@@ -116,5 +117,29 @@ Second review
        only at 1.2 V, so every row could pass with overstressed switches.
      - serious
      - Off bottom plates are held near mid-supply through a high-resistance path that opens when the
-       bit is on. The mid-supply level comes from a stack of PMOS diodes in weak inversion.
-     - bank_stress row at 1.32 V and code 0, at tt and ff_cold.
+       bit is on. The mid-supply level comes from two matched stacks of PMOS diodes in weak inversion.
+       The tank's own stress bench reads 1.36 V at 1.32 V with a 0.45 V swing.
+     - bank_stress row at 1.32 V and code 0, at tt and ff_cold. It still misses (1.56 V) because the
+       amplifier compresses at a larger swing than the case assumed, as S2 describes.
+
+Found by the benches
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S2
+     - With Vx at 0.3 V the cascode stays saturated until ``out`` falls to about 0.45 V, so the
+       amplifier compresses at about 1 V peak on ``out`` (input P1dB -13.3 dBm at tt), not at the
+       0.45 V of the budget. At 1.32 V and that swing M2's drain-source voltage reaches 1.89 V and
+       the off bank switches 1.56 V.
+     - serious
+     - Open. A higher Vx, so that the cascode limits the swing near 0.5 V, or a swing limit ahead of
+       the bank changes the architecture, and it must be reviewed before it is built.
+     - device_voltage and bank_stress rows, both in the pending list.
