@@ -3,8 +3,13 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/jewlna.toml
 BENCHES := rf noise function p1db iip3
+BLOCKS := lna_core lna_bias lna_replica lna_tank
+RF_BLOCKS := lna_core lna_tank
+PDK_ROOT ?= /opt/pdk
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test signoff ci gmid blocks clean
+.PHONY: all test signoff ci gmid blocks gds rules clean
 
 all:
 	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
@@ -19,7 +24,24 @@ gmid:
 blocks:
 	$(SIGNOFF) sim $(MAIN) bias tank tank_stress --corner tt
 
-signoff:
+gds: $(BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r $< -rd output=$@
+
+rules:
+	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS file in build/gds" >&2; exit 1; }
+	$(PYTHON) tools/rules.py build/gds/*.gds
+
+# the rf blocks are simulated with their fingers joined again, see tools/extracted.py
+extracted: $(RF_BLOCKS:%=build/extracted/jewlna/%.spice)
+
+build/extracted/jewlna/%.spice: build/gds/%.gds ip/%.sp tools/extracted.py
+	$(SIGNOFF) extract layout/extract.toml $*
+	$(PYTHON) tools/extracted.py $* ip/$*.sp build/extracted/$*.spice $@
+
+signoff: gds extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 

@@ -8,6 +8,8 @@ function: whole jewlna from enable, then a -40 dBm tone at 2.45 GHz
 .csparam ten = {t_en}
 .csparam ttone = {t_tone}
 .csparam tstop = {t_stop}
+* m2 is drawn in fingers of 4 um, so one finger carries 1/m2_fingers of m1's current
+.csparam m2_fingers = 120
 
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
@@ -20,6 +22,12 @@ rsrc src rf 50
 xdut rf out ibias en tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}
 xmixer out mg mixer_supply 0 mixer_load
+
+* one finger of m2, set to m2's bias after the run for its saturation voltage
+vprobe_drain probe_drain 0 dc 0
+vprobe_gate probe_gate 0 dc 0
+vprobe_source probe_source 0 dc 0
+xprobe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 ven en_drive 0 dc {vdd} pulse(0 {vdd} {t_en} 100p 100p 1 2)
 ren en_drive en 1k
@@ -36,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 .include code_loop.sp
 
-save v(src) v(mg) v(xdut.xcore.x) v(xdut.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xls.l1#branch
+save v(src) v(mg) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xls.l1#branch
 tran 5p $&tstop 0 5p
 
 * bias and supply before the tone, off state before enable
@@ -52,6 +60,7 @@ meas tran i_pin avg ipin from=$&t_on_from to=$&t_on_to
 meas tran i_vdd avg isupply from=$&t_on_from to=$&t_on_to
 meas tran vx_v avg v(xdut.xcore.x) from=$&t_on_from to=$&t_on_to
 meas tran vcas_v avg v(xdut.vcas) from=$&t_on_from to=$&t_on_to
+meas tran vxb_v avg v(xdut.xcore.xb) from=$&t_on_from to=$&t_on_to
 meas tran pin_v avg v(ibias) from=$&t_on_from to=$&t_on_to
 meas tran i_off_vdd avg isupply from=$&t_off_from to=$&t_off_to
 meas tran i_off_pin avg ipin from=$&t_off_from to=$&t_off_to
@@ -73,5 +82,24 @@ echo "f0 = 2.45e9" > tone.txt
 echo "t_start = $&t_start" >> tone.txt
 echo "t_stop = $&t_stop" >> tone.txt
 wrdata tone.dat v(src) v(mg)
+
+* m2's margin above saturation, from the probe finger at m2's averaged bias
+* the tran vectors are out of reach once op makes its own plot, so they pass as variables
+set probe_vd = "$&vxb_v"
+set probe_vs = "$&vx_v"
+set probe_im1 = "$&i_m1"
+alter vprobe_drain dc = $&vxb_v
+alter vprobe_gate dc = $&vcas_v
+alter vprobe_source dc = $&vx_v
+op
+let probe_vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
+let probe_ratio = m2_fingers*@n.xprobe.nsg13_lv_nmos[ids]/$probe_im1
+if abs(probe_ratio - 1) > 0.1
+  echo "error: the probe finger carries $&probe_ratio of m2's finger current, so it does not copy m2's bias"
+  quit 1
+end
+let m2_margin_v = $probe_vd - $probe_vs - probe_vdsat
+print probe_vdsat probe_ratio m2_margin_v
+
 .endc
 .end

@@ -62,10 +62,14 @@ while step_dbm < -7
   let core_m1_gd = v(xdut.gate) - v(xdut.xcore.x)
   let core_m1_gs = v(xdut.gate) - v(xdut.src)
   let core_m1_gb = v(xdut.gate)
-  let core_m2_ds = v(out) - v(xdut.xcore.x)
-  let core_m2_gd = v(xdut.vcas) - v(out)
+  let core_m2_ds = v(xdut.xcore.xb) - v(xdut.xcore.x)
+  let core_m2_gd = v(xdut.vcas) - v(xdut.xcore.xb)
   let core_m2_gs = v(xdut.vcas) - v(xdut.xcore.x)
   let core_m2_gb = v(xdut.vcas)
+  let core_m2b_ds = v(out) - v(xdut.xcore.xb)
+  let core_m2b_gd = v(vdd) - v(out)
+  let core_m2b_gs = v(vdd) - v(xdut.xcore.xb)
+  let core_m2b_gb = v(vdd)
   let bank_sw0_ds = v(xdut.xtank.bottom0)
   let bank_sw0_gd = v(tune0) - v(xdut.xtank.bottom0)
   let bank_sw0_gs = v(tune0)
@@ -91,7 +95,7 @@ while step_dbm < -7
   let bank_hold2_gs = v(tune2) - v(xdut.xtank.mid)
   let bank_hold2_gb = v(tune2) - v(vdd)
   set stress_file = stress_step{$&step_n}.dat
-  wrdata $stress_file core_m1_ds core_m1_gd core_m1_gs core_m1_gb core_m2_ds core_m2_gd core_m2_gs core_m2_gb bank_sw0_ds bank_sw0_gd bank_sw0_gs bank_sw0_gb bank_hold0_ds bank_hold0_gd bank_hold0_gs bank_hold0_gb bank_sw1_ds bank_sw1_gd bank_sw1_gs bank_sw1_gb bank_hold1_ds bank_hold1_gd bank_hold1_gs bank_hold1_gb bank_sw2_ds bank_sw2_gd bank_sw2_gs bank_sw2_gb bank_hold2_ds bank_hold2_gd bank_hold2_gs bank_hold2_gb
+  wrdata $stress_file core_m1_ds core_m1_gd core_m1_gs core_m1_gb core_m2_ds core_m2_gd core_m2_gs core_m2_gb core_m2b_ds core_m2b_gd core_m2b_gs core_m2b_gb bank_sw0_ds bank_sw0_gd bank_sw0_gs bank_sw0_gb bank_hold0_ds bank_hold0_gd bank_hold0_gs bank_hold0_gb bank_sw1_ds bank_sw1_gd bank_sw1_gs bank_sw1_gb bank_hold1_ds bank_hold1_gd bank_hold1_gs bank_hold1_gb bank_sw2_ds bank_sw2_gd bank_sw2_gs bank_sw2_gb bank_hold2_ds bank_hold2_gd bank_hold2_gs bank_hold2_gb
   destroy all
   let step_dbm = step_dbm + 2
   let step_n = step_n + 1

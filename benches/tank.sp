@@ -19,10 +19,11 @@ rcore out vdd 1.64k
 cwire out 0 40f
 
 xlt out vdd coil l=3n q=12 f=2.45g
-xtank out tune0 tune1 tune2 vdd 0 lna_tank
+xtank out tune0 tune1 tune2 enable_b vdd 0 lna_tank
 xmixer out gate vdd 0 mixer_load
 
-* tune bits
+* enabled, tune bits
+venable enable_b 0 dc 0
 vbit0 drive0 0 dc 0
 vbit1 drive1 0 dc 0
 vbit2 drive2 0 dc 0

@@ -7,7 +7,7 @@ jewlna tank at code 0 under the compression swing: device voltages, off-node lev
 
 .param vdd=1.32
 .csparam vdd={vdd}
-.param swing=0.45 margin=0.55 frequency=2.45g
+.param swing=1.0 margin=1.2 frequency=2.45g
 .csparam swing={swing}
 .csparam margin={margin}
 .param first=0 second=0
@@ -15,7 +15,7 @@ jewlna tank at code 0 under the compression swing: device voltages, off-node lev
 vsupply vdd 0 {vdd}
 vbank bankvdd 0 {vdd}
 
-* drive at the compression swing, then at the margin swing
+* drive at the compression swing, then at the swing of a -10 dBm input
 * each amplitude ramps in over 10 ns to keep the start-up beat of the tank out of the peaks
 bdrive vdd out i = {first}*min(max((time-20n)/10n, 0), 1)*sin(2*pi*{frequency}*(time-20n))
 + + {second}*min(max((time-170n)/10n, 0), 1)*sin(2*pi*{frequency}*(time-20n))
@@ -29,10 +29,11 @@ rcore out vdd 1.64k
 cwire out 0 40f
 
 xlt out vdd coil l=3n q=12 f=2.45g
-xtank out tune0 tune1 tune2 bankvdd 0 lna_tank
+xtank out tune0 tune1 tune2 enable_b bankvdd 0 lna_tank
 xmixer out gate vdd 0 mixer_load
 
-* tune bits
+* enabled, tune bits
+venable enable_b 0 dc 0
 vbit0 drive0 0 dc 0
 vbit1 drive1 0 dc 0
 vbit2 drive2 0 dc 0

@@ -29,13 +29,13 @@ xcref ref vss cap_cmim w=45u l=45u
 
 * gate feed
 * 68 kOhm, at least 60 kOhm at bcs and -40 C, so rg adds under 0.05 dB of nf
-xrg ref gate vss rppd w=0.5u l=134u b=0
+xrg ref gate vss rppd w=0.5u l=21.725u b=5
 
 * fast start
 * xboost shorts rg until the rc delay on enb has run out, because rg (cin + ct) alone
 * takes over 1 us to settle at the slow corners
 * 104 kOhm and 1.9 pF hold xboost on for 100 to 200 ns, about as long as vcas takes to settle at ss_cold
-xdlyr enb dly vss rppd w=0.5u l=200u b=0
+xdlyr enb dly vss rppd w=0.5u l=24.365u b=7
 xdlyc dly vss cap_cmim w=36u l=36u
 * minimum-size inverter
 xlatep late dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -46,13 +46,4 @@ xboost gate late ref ref sg13_lv_pmos w=4u l=0.13u ng=2
 * pull-downs while disabled, minimum size
 xpdref ref enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xpdgate gate enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* estimated wire loads until drawn
-cw_ref ref vss 20f
-cw_gate gate vss 5f
-cw_top top vss 10f
-cw_mid mid vss 10f
-cw_enb enb vss 10f
-cw_dly dly vss 5f
-cw_late late vss 5f
 .ends lna_bias

@@ -15,8 +15,8 @@ xm2r vcas vcas xr vss sg13_lv_nmos w=12u l=0.13u ng=3
 * lower element
 * long-channel diode near 0.34 V: its vgs rises with vt at ss_cold, where the feed current is lowest
 xlow xr xr vss vss sg13_lv_nmos w=10u l=1u ng=2
-* triode shunt of about 20 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits highest
-xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=3u ng=1
+* triode shunt of about 25 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits highest
+xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=3.75u ng=1
 
 * cascode gate decoupling
 * 5.6 pF, at least 5 pF at bcs
@@ -24,9 +24,4 @@ xdecap vcas vss cap_cmim w=61u l=61u
 
 * pull-down while disabled, minimum size
 xpd vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* estimated wire loads until drawn
-cw_vcas vcas vss 20f
-cw_xr xr vss 5f
-cw_feed feed vss 5f
 .ends lna_replica

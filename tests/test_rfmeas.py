@@ -585,14 +585,23 @@ def write_stress_steps(folder, peak_of_level):
 
 
 def test_p1db_stress_peak_at_compression(tmp_path):
-    write_p1db_steps(tmp_path, np.arange(-40.0, -13.0, 1.0))
+    write_p1db_steps(tmp_path, np.arange(-40.0, -7.0, 1.0))
     write_stress_steps(tmp_path, lambda level: 1.0 + 0.01 * (level + 40.0))
     result, figures = run_cli("p1db", tmp_path)
     assert result.returncode == 0, result.stderr
     expected = 1.0 + 0.01 * (p1db_closed_form() + 40.0)
     assert one(figures, "peak_device_v") == pytest.approx(expected, abs=0.005)
+    assert one(figures, "peak_device_strong_v") == pytest.approx(1.3, abs=0.005)
     assert one(figures, "peak_bank_v") == pytest.approx(expected, abs=0.005)
     assert one(figures, "peak_core_v") == pytest.approx(0.5 * expected, abs=0.005)
+
+
+def test_p1db_stress_sweep_short_of_the_strong_input(tmp_path):
+    write_p1db_steps(tmp_path, np.arange(-40.0, -13.0, 1.0))
+    write_stress_steps(tmp_path, lambda level: 1.0 + 0.01 * (level + 40.0))
+    result, _ = run_cli("p1db", tmp_path)
+    assert result.returncode == 1
+    assert "-10.00 dBm lies outside the stress steps" in result.stderr
 
 
 def test_p1db_stress_file_missing_for_one_step(tmp_path):

@@ -30,14 +30,17 @@ def cmim_side_um(capacitance):
 
 
 def write_copy(folder, cex, ls, lg):
-    for part in ("ip", "benches", "tools", "signoff"):
-        shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
-    core = folder / "ip/lna_core.sp"
-    side = cmim_side_um(cex)
-    text, count = re.subn(r"(?m)^(xcex gate src cap_cmim) w=\S+ l=\S+", rf"\1 w={side:.3f}u l={side:.3f}u", core.read_text())
-    if count != 1:
-        raise SystemExit("ip/lna_core.sp: no single xcex line")
-    core.write_text(text)
+    for part in ("ip", "benches", "tools", "signoff", "build/gds", "build/extracted"):
+        if (ROOT / part).exists():
+            shutil.copytree(ROOT / part, folder / part, ignore=shutil.ignore_patterns("__pycache__"))
+    if cex is not None:
+        core = folder / "ip/lna_core.sp"
+        side = cmim_side_um(cex)
+        text, count = re.subn(r"(?m)^(xcex gate src cap_cmim) w=\S+ l=\S+", rf"\1 w={side:.3f}u l={side:.3f}u",
+                              core.read_text())
+        if count != 1:
+            raise SystemExit("ip/lna_core.sp: no single xcex line")
+        core.write_text(text)
     top = folder / "ip/lna.sp"
     text, count_lg = re.subn(r"(?m)^(xlg rf pad coil) l=\S+", rf"\1 l={lg * 1e9:.4f}n", top.read_text())
     text, count_ls = re.subn(r"(?m)^(xls src vss coil) l=\S+", rf"\1 l={ls * 1e9:.4f}n", text)
@@ -99,19 +102,27 @@ def main():
     parser.add_argument("--ls", type=float, default=1.46e-9)
     parser.add_argument("--lg", type=float, default=7.5e-9)
     parser.add_argument("--iterations", type=int, default=40)
+    parser.add_argument("--drawn", action="store_true",
+                        help="hold cex as drawn, since the extracted core carries it, and search ls and lg")
     args = parser.parse_args()
 
     def cost(point):
+        if args.drawn:
+            point = [0.0, *point]
         cex, ls, lg = point[0] * 1e-12, point[1] * 1e-9, point[2] * 1e-9
-        if cex <= 0 or ls <= 0 or lg <= 0:
+        if cex < 0 or (cex == 0 and not args.drawn) or ls <= 0 or lg <= 0:
             return 1e3
-        result = evaluate(cex, ls, lg, args.corner)
+        result = evaluate(None if args.drawn else cex, ls, lg, args.corner)
         # noise first, with the match held inside its budgets (S11 under -14 dB, Gamma error under 0.10)
         value = result["nf_db"] + 0.5 * max(0.0, result["s11_db"] + 14.0) + 20.0 * max(0.0, result["gamma_error"] - 0.10)
         print(f"cex {point[0]:.4f} pF ls {point[1]:.4f} nH lg {point[2]:.4f} nH: s11 {result['s11_db']:.2f} dB "
               f"gamma_error {result['gamma_error']:.3f} nf {result['nf_db']:.3f} dB gain {result['gain_db']:.2f} dB", flush=True)
         return value
 
+    if args.drawn:
+        best, _ = simplex(cost, [args.ls * 1e9, args.lg * 1e9], [0.15, 0.8], args.iterations)
+        print(f"best: cex as drawn, ls {best[0]:.4f} nH, lg {best[1]:.4f} nH")
+        return
     best, _ = simplex(cost, [args.cex * 1e12, args.ls * 1e9, args.lg * 1e9], [0.03, 0.15, 0.8], args.iterations)
     side = cmim_side_um(best[0] * 1e-12)
     print(f"best: cex {best[0]:.4f} pF (cap_cmim w=l={side:.3f}u), ls {best[1]:.4f} nH, lg {best[2]:.4f} nH")

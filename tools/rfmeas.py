@@ -31,6 +31,9 @@ IM3_FLOOR_DB = -200.0
 IM3_MARGIN_DB = 20.0
 IM3_SLOPE = (2.5, 3.5)
 
+# largest usable input of a Bluetooth LE receiver, where device voltages are printed too
+STRONG_INPUT_DBM = -10.0
+
 
 class MeasureError(Exception):
     pass
@@ -609,7 +612,9 @@ def measure_p1db(folder):
         groups = list(peaks[0])
         if any(list(step) != groups for step in peaks):
             raise MeasureError("the stress files do not all hold the same device groups")
-        figures.append(("peak_device_v", peak_at(pin, [max(step.values()) for step in peaks], p1db)))
+        largest = [max(step.values()) for step in peaks]
+        figures.append(("peak_device_v", peak_at(pin, largest, p1db)))
+        figures.append(("peak_device_strong_v", peak_at(pin, largest, STRONG_INPUT_DBM)))
         figures += [(f"peak_{group}_v", peak_at(pin, [step[group] for step in peaks], p1db)) for group in groups]
     return figures
 

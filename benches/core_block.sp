@@ -1,0 +1,5 @@
+core_block: input match, gain and stability with the core drawn and the other blocks as schematics
+.include ../ip/lna_bias.sp
+.include ../ip/lna_replica.sp
+.include ../ip/lna_tank.sp
+.include rf_body.sp
