@@ -26,7 +26,7 @@ blocks:
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py ip/%.sp
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r $< -rd output=$@
 

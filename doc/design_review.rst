@@ -119,8 +119,8 @@ Second review
      - Off bottom plates are held near mid-supply through a high-resistance path that opens when the
        bit is on. The mid-supply level comes from two matched stacks of PMOS diodes in weak inversion.
        The tank's own stress bench reads 1.36 V at 1.32 V with a 0.45 V swing.
-     - bank_stress row at 1.32 V and code 0, at tt and ff_cold. It still misses (1.56 V) because the
-       amplifier compresses at a larger swing than the case assumed, as S2 describes.
+     - bank_stress row at 1.32 V and code 0, at tt, ff_cold and ss_cold. With the divided units of
+       T6 it is met.
 
 Found by the benches
 --------------------
@@ -140,6 +140,137 @@ Found by the benches
        0.45 V of the budget. At 1.32 V and that swing M2's drain-source voltage reaches 1.89 V and
        the off bank switches 1.56 V.
      - serious
-     - Open. A higher Vx, so that the cascode limits the swing near 0.5 V, or a swing limit ahead of
-       the bank changes the architecture, and it must be reviewed before it is built.
-     - device_voltage and bank_stress rows, both in the pending list.
+     - The stress is shared out where it arises, as the second round below describes: a third
+       stacked device M2b with its gate at VDD divides the core's swing, and each bank unit divides
+       its own off voltage with a second cap_cmim from its bottom plate to ground.
+     - device_voltage and bank_stress rows at 1.32 V at tt, ff_cold and ss_cold.
+
+Second round
+------------
+
+The revised plan, with the swing shared out and the blocks to be drawn, was read by reviewers who
+had no part in it. Their cases rest on short ngspice runs with the kit's models outside the project
+and on arithmetic on the plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - An rppd or wide-diode lower element under the replica puts Vx at 0.189 V at ss_cold and
+       0.375 V at ff_cold.
+     - serious
+     - The long-channel diode with a triode shunt stays. Its shunt is now 3.75 um long, which lifts
+       Vx by about 20 mV against the loss of M2's drain voltage to M2b.
+     - vx row at every corner (function bench); the crossings table.
+   * - T2
+     - A threshold clamp is weakest at ss and -40 C, and the stress rows never ran there.
+     - serious
+     - No clamp. The stress rows run at 1.32 V at tt, ff_cold and ss_cold.
+     - device_voltage and bank_stress rows.
+   * - T3
+     - A clamp strong enough for T2 (1.6 mm of PMOS) adds 1.1 pF to a tank of about 1.4 pF.
+     - serious
+     - No clamp on ``out``.
+     - Nothing to test, since no clamp is built.
+   * - T4
+     - The Ls model's 2 ohm of DC resistance lifts M1's source, so an uncompensated mirror reads 18.0
+       to 18.2.
+     - minor
+     - The 34 ohm rppd in M3's source stays.
+     - mirror_ratio row at every corner.
+   * - T5
+     - A compression fit on the core alone puts the model's P1dB about 7 dB above the transistors'.
+     - serious
+     - The model's compression is fitted on the core and tank together, with M2b, the chosen code and
+       the mixer load.
+     - Later work: the model is not built yet and stands in the pending list.
+   * - T6
+     - M2b divides the core's swing but does not limit it, and the off bank plates span 1.73 V peak
+       to peak at -10 dBm, so no hold voltage fits one switch.
+     - serious
+     - M2b stays for the core. Each bank unit carries a second cap_cmim of its own size from its
+       bottom plate to ground, so an off plate follows about 45% of the swing instead of 84%.
+     - device_voltage and bank_stress rows; the p1db and bank_stress benches print the largest
+       device voltage at -10 dBm (peak_device_strong_v), which gates nothing.
+   * - T7
+     - M2b takes about 0.5 V of M2's headroom, so at ss, -40 C and 1.08 V M2 keeps only 0.03 to
+       0.12 V above saturation.
+     - serious
+     - M2b is 480 um at L = 0.25 um (the kit's reverse short-channel effect gives about 60 mV less
+       VGS than at 0.13 um), M2 is 480 um, and Vx sits near the bottom of its row.
+     - m2_saturation row at ss_cold and ss_hot (function bench, from a probe finger set to M2's
+       averaged bias).
+   * - T8
+     - M2b's noise was not in the budget, and the hot crossing reached 3.65 dB on the schematic.
+     - serious
+     - M2b's share is measured on the extraction and recorded in the design notes, the cascode
+       nodes are drawn as shared diffusion, and the crossing of ff, 105 C and 1.08 V is a row.
+     - nf_hot_crossing row (noise bench at ff, 105 C, 1.08 V); ``make breakdown``.
+   * - C1
+     - The tank's mid-supply chain is not gated by enable and draws 1.5 to 2 uA at ff and 105 C
+       against the 1 uA off-current row.
+     - minor
+     - A 2 um PMOS on enb cuts the mid-supply stacks from VDD while disabled.
+     - off_current_hot row (function bench at ff, 105 C, 1.08 V).
+   * - C2
+     - Extraction moves every tank code down, so ss_hot may run out of range.
+     - minor
+     - The fixed capacitor is re-centred on the extraction.
+     - The tank code printed by every bench; the crossings table.
+   * - C3
+     - The cascode takes a quarter of the noise through the capacitance at the cascode node.
+     - minor
+     - M1, M2 and M2b are drawn in rows whose M2 and M2b fingers share the diffusion of the node
+       between them, with the cascode node on one short strap per row.
+     - The extracted noise breakdown in the design notes.
+   * - C4
+     - At the crossings the bank code sits at the ends of its range, and hot NF is the thinnest
+       margin.
+     - serious
+     - The fixed capacitor is re-centred so that every corner and crossing picks a code in 1 to 6,
+       and the hot crossings' NF is read on the extraction.
+     - The crossings table; nf_hot_crossing row.
+
+Third round: the divided bank and the longer M2b
+------------------------------------------------
+
+The change to the bank (a divider capacitor under each unit, and enable gating of the mid-supply
+tap) and a channel length above the minimum for M2b were read by one more reviewer who had no part
+in them, given only the specification and the plan. The reviewer ran short decks of its own on a
+core built from the plan's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - M2b at L = 0.3 um adds 0.35 dB of NF at ss_hot and 0.33 dB at ff, 105 C, 1.08 V over
+       L = 0.13 um, which takes the extracted hot NF to about 4.05 dB.
+     - serious
+     - M2b is 0.25 um long, the shortest length that keeps M2 0.1 V above saturation at ss_cold
+       with Vx at 0.25 V or more, and its share is measured on the extraction.
+     - nf row at every corner; nf_hot_crossing row; the noise breakdown in the design notes.
+   * - D2
+     - With the hold PMOS next to the bottom node, the PMOS rectifies the swing and the off node's
+       mean falls from 0.66 to 0.38 V at ss_cold, 1.32 V and 1 V peak, leaving a minimum of -0.07 V.
+     - minor
+     - The 49 kOhm rppd already sits between the bottom node and the PMOS, which the reviewer's
+       run shows keeps the mean at 0.62 V and the minimum at 0.17 V.
+     - bank_stress row, which reads every bank node from the transient.
+   * - D3
+     - The stated reason for gating the tap cites an off-current limit that the specification does
+       not state.
+     - minor
+     - The 1 uA limit is the project's own off_current row, and the gating is justified by it.
+     - off_current and off_current_hot rows.

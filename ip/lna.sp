@@ -4,13 +4,13 @@
 .subckt lna rf out ibias en tune0 tune1 tune2 vdd vss
 
 * lg stands for the bond wire, the package lead and a board inductor
-xlg rf pad coil l=6.55n q=40 f=2.45g
+xlg rf pad coil l=6.4n q=40 f=2.45g
 
 * 80 um pad on topmetal2 with its 2 kV diode pair, estimated
 cpad pad vss 100f
 
 xcore pad gate src vcas out vdd vss lna_core
-xls src vss coil l=2.03n q=15 f=2.45g
+xls src vss coil l=1.35n q=15 f=2.45g
 xlt out vdd coil l=3n q=12 f=2.45g
 xbias ibias en enb gate_feed vcas vdd vss lna_bias
 xreplica enb vcas vdd vss lna_replica

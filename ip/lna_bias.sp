@@ -21,7 +21,7 @@ xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.13u ng=5
 xm3 mid ref deg vss sg13_lv_nmos w=12u l=0.13u ng=3
 * 34 ohm, 16 times the dc resistance of the ls model. The rest of m1's source drop is
 * balanced by m3, whose drain sits about 35 mV below vx.
-xrdeg deg vss vss rppd w=10u l=1.05u b=0
+xrdeg deg vss vss rppd w=10u l=0.7u b=0
 
 * reference decoupling
 * 3 pF, 22 ohm at 2.45 GHz against 1/gm3 of about 300 ohm

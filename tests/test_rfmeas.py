@@ -933,3 +933,64 @@ def test_gmid_command_fails_without_noise_cases(tmp_path):
     assert result.returncode != 0
     assert "no file matches gmid_noise_case*.dat" in result.stderr
     assert result.stdout == ""
+
+
+# noise breakdown
+
+def write_raw(path, vectors):
+    lines = ["Title: breakdown case", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(vectors) + 1}", "No. Points: 1", "Variables:", "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(vectors, 1)]
+    lines += ["Values:", " 0\t2.45e9"] + [f"\t{value:.12e}" for value in vectors.values()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def breakdown_case(first="m2", second="m2b"):
+    """Output noise with a gain of 2 from the source: m1 half of F - 1, then 0.3, 0.1 and 0.1."""
+    reference = 4 * rfmeas.BOLTZMANN * rfmeas.T0 * 50.0 * 4.0
+    parts = {"xdut.xcore.xm1": 0.5, f"xdut.xcore.x{first}": 0.3, f"xdut.xcore.x{second}": 0.1, "xdut.xlg": 0.1}
+    vectors = {"inoise_spectrum": math.sqrt(reference) / 2.0}
+    for element, share in parts.items():
+        total = f"onoise_n.{element}.nsg13_lv_nmos"
+        vectors[total] = math.sqrt(share * reference)
+        vectors[total + "_idid"] = math.sqrt(0.8 * share * reference)
+        vectors[total + "_rgate"] = math.sqrt(0.2 * share * reference)
+    vectors["onoise_spectrum"] = math.sqrt(reference)
+    return vectors
+
+
+def test_breakdown_shares(tmp_path):
+    write_raw(tmp_path / "breakdown.raw", breakdown_case())
+    result, figures = run_cli("breakdown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert one(figures, "f_minus_1") == pytest.approx(1.0, rel=1e-6)
+    assert one(figures, "share_m1") == pytest.approx(0.5, rel=1e-6)
+    assert one(figures, "share_lg") == pytest.approx(0.1, rel=1e-6)
+    assert one(figures, "share_rest") == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [("m2", "m2b"), ("m2b", "m2")])
+def test_breakdown_keeps_m2_and_m2b_apart(tmp_path, first, second):
+    write_raw(tmp_path / "breakdown.raw", breakdown_case(first, second))
+    result, figures = run_cli("breakdown", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert one(figures, f"share_{first}") == pytest.approx(0.3, rel=1e-6)
+    assert one(figures, f"share_{second}") == pytest.approx(0.1, rel=1e-6)
+
+
+def test_breakdown_fails_when_elements_miss_the_total(tmp_path):
+    vectors = breakdown_case()
+    vectors["onoise_spectrum"] *= 2.0
+    write_raw(tmp_path / "breakdown.raw", vectors)
+    result, _ = run_cli("breakdown", tmp_path)
+    assert result.returncode == 1
+    assert "the elements sum to" in result.stderr
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_breakdown_fails_on_bad_input(tmp_path, damage):
+    if damage == "garbled":
+        (tmp_path / "breakdown.raw").write_text("Title: x\nNo. Variables: two\n")
+    result, _ = run_cli("breakdown", tmp_path)
+    assert result.returncode == 1
+    assert ("missing" if damage == "missing" else "not an ngspice ASCII raw file") in result.stderr

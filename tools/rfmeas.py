@@ -667,6 +667,76 @@ def measure_gmid(folder):
     return figures
 
 
+# noise breakdown
+
+BREAKDOWN_GROUPS = (
+    ("m1", "xdut.xcore.xm1"),
+    ("m2b", "xdut.xcore.xm2b"),
+    ("m2", "xdut.xcore.xm2"),
+    ("tank_coil", "xdut.xlt"),
+    ("lg", "xdut.xlg"),
+    ("ls", "xdut.xls"),
+    ("rl", "xdut.xtank.xrl"),
+    ("mixer", "xmixer"),
+)
+
+
+def read_ascii_raw(path):
+    """The first point of every vector of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        first = lines[values_at].split()
+        numbers = [float(first[1])] + [float(lines[values_at + index].split()[0]) for index in range(1, count)]
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ngspice ASCII raw file") from None
+    if not all(math.isfinite(number) for number in numbers):
+        raise MeasureError(f"{path}: a value is not finite")
+    return dict(zip((name.lower() for name in names), numbers))
+
+
+def noise_shares(vectors, source_ohm=Z0):
+    """Each group's share of F - 1, with the noiseless source's 290 K noise as the reference."""
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise MeasureError(f"no vector {name}")
+    if vectors["inoise_spectrum"] <= 0:
+        raise MeasureError("input noise is not positive")
+    gain_squared = (vectors["onoise_spectrum"] / vectors["inoise_spectrum"]) ** 2
+    reference = 4.0 * BOLTZMANN * T0 * source_ohm * gain_squared
+    shares = {name: 0.0 for name, _ in BREAKDOWN_GROUPS}
+    shares["rest"] = 0.0
+    counted = 0.0
+    elements = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+
+    # a device's total comes with its parts (its name and a suffix), which are left out
+    totals = [name for name in elements if not any(name.startswith(other + "_") for other in elements)]
+    for name in totals:
+        density = vectors[name]
+        element = name[len("onoise_"):].split(".", 1)[-1]
+        group = next((label for label, prefix in BREAKDOWN_GROUPS
+                      if element == prefix or element.startswith(prefix + ".")), "rest")
+        shares[group] += density ** 2 / reference
+        counted += density ** 2
+    total = vectors["onoise_spectrum"] ** 2
+    if counted <= 0 or abs(counted / total - 1) > 0.02:
+        raise MeasureError(f"the elements sum to {counted / total:.4f} of the total output noise")
+    return shares
+
+
+def measure_breakdown(folder):
+    shares = noise_shares(read_ascii_raw(Path(folder) / "breakdown.raw"))
+    figures = [("f_minus_1", sum(shares.values()))]
+    figures += [(f"share_{name}", share) for name, share in shares.items()]
+    return figures
+
+
 COMMANDS = {
     "noise": measure_noise,
     "rf": measure_rf,
@@ -674,6 +744,7 @@ COMMANDS = {
     "p1db": measure_p1db,
     "iip3": measure_iip3,
     "gmid": measure_gmid,
+    "breakdown": measure_breakdown,
 }
 
 
