@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test signoff ci gmid blocks gds rules clean
+.PHONY: all test signoff ci gmid blocks gds extracted rules breakdown images clean
 
 all:
 	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
@@ -24,13 +24,21 @@ gmid:
 blocks:
 	$(SIGNOFF) sim $(MAIN) bias tank tank_stress --corner tt
 
+breakdown: gds extracted
+	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner tt
+
+images: gds
+	@mkdir -p doc/images
+	for block in $(BLOCKS); do \
+	  $(KLAYOUT) -zz -r tools/layout_png.py -rd gds=build/gds/$$block.gds -rd png=doc/images/$$block.png || exit 1; done
+
 gds: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py ip/%.sp
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
-rules:
+rules: gds
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS file in build/gds" >&2; exit 1; }
 	$(PYTHON) tools/rules.py build/gds/*.gds
 
@@ -45,7 +53,7 @@ signoff: gds extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-ci: test signoff
+ci: test rules signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 clean:

@@ -28,7 +28,9 @@ rtune2 tune2_drive tune2 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let step_dbm = -40
+* the im3 slope steepens above -40 dBm (3.6 dB/dB from -40 to -35 dBm on the extraction),
+* so the sweep starts where im3 is still cubic
+let step_dbm = -50
 let step_n = 0
 let step_emf = 0
 .include code_loop.sp

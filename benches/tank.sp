@@ -12,7 +12,7 @@ vsupply vdd 0 {vdd}
 
 * core stand-in: signal current and output admittance, returned to vdd so that they carry no dc
 iin vdd out dc 0 ac 1
-ccore out 0 0.33p
+ccore out 0 0.41p
 rcore out vdd 1.64k
 
 * top-level wire on out, estimated

@@ -22,7 +22,7 @@ bdrive vdd out i = {first}*min(max((time-20n)/10n, 0), 1)*sin(2*pi*{frequency}*(
 iprobe vdd out dc 0 ac 1
 
 * core stand-in, returned to vdd so that it carries no dc
-ccore out 0 0.33p
+ccore out 0 0.41p
 rcore out vdd 1.64k
 
 * top-level wire on out, estimated

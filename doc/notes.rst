@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit and its benches were built, with its cause and the
-fix that went in. Figures are from the schematic with estimated wire loads unless an entry says
-otherwise.
+fix that went in. Figures of the first cut are from the schematic with estimated wire loads. Since
+the four blocks were drawn, figures are from their extraction with the wires between blocks still
+estimated, unless an entry says otherwise.
 
 Sizing
 ------
@@ -90,17 +91,110 @@ Tank centred on a stand-in core
    1.64 kOhm, the core's output admittance at tt. The whole circuit now picks code 3 at tt, 1 at
    ss_hot and 6 at ff_cold.
 
-Compression swing
------------------
+Compression and device stress
+-----------------------------
 
 Output swing at P1dB
-   The plan budgeted 0.45 V peak on ``out`` at input P1dB. With Vx at 0.3 V the cascode leaves
-   triode only when ``out`` falls to about 0.45 V, so the amplifier compresses at about 1 V peak
-   (input P1dB -13.2 dBm at tt). At that swing M2's drain-source voltage reaches 1.71 V at 1.2 V
-   and 1.89 V at 1.32 V, and the off bank switches reach 1.56 V at 1.32 V. The bank's mid-supply
-   hold keeps them at 1.36 V at the plan's 0.45 V swing. The fix, a higher Vx or a swing limit, is
-   an architecture change that is not reviewed yet, so the device_voltage and bank_stress rows
-   stand in the pending list.
+   The first plan budgeted 0.45 V peak on ``out`` at input P1dB. With Vx at 0.3 V the cascode
+   leaves saturation only when ``out`` falls to about 0.45 V, so the amplifier compresses at about
+   1 V peak (input P1dB -13.2 dBm at tt). At that swing M2's drain-source voltage reached 1.89 V at
+   1.32 V, and the off bank switches 1.56 V.
+
+M2b in the core
+   A third stacked device M2b with its gate at VDD now takes the top of the swing. At 1.32 V and
+   input P1dB the largest core voltage is 1.32 V (M2b's gate against the substrate) at tt, ff_cold
+   and ss_cold, against 1.89 V before (bank_stress bench, schematic run before drawing).
+
+M2b's gate-source voltage starves M2 at ss_cold
+   At L = 0.13 um a 400 um M2b needs 0.65 V of VGS at ss, -40 C and 4 mA, with its source at 0.43 V
+   and body effect, so M2 kept only 0.06 V above its saturation voltage and Vx fell from 0.259 to
+   0.229 V, because M2's VGS rises as its drain-source voltage falls. The kit's devices show a
+   reverse short-channel effect, so a longer M2b needs less VGS (0.57 V at 0.3 um), at the price of
+   gate capacitance at the node between M2 and M2b. M2b is 480 um at 0.25 um, the shortest length
+   that leaves M2 0.1 V above saturation, M2 went from 400 to 480 um (120 fingers, so that the two
+   share diffusion finger for finger), and the replica's triode shunt went from 3 to 3.75 um to
+   lift Vx by about 20 mV. At ss_cold M2 now keeps 0.118 V, Vx reads 0.2525 V and vcas 0.896 V
+   (function bench, extracted). These three rows are met with 2.5 to 18 mV to spare, and no further
+   width helps, because a wider M2 adds capacitance at the cascode node and a wider M2b at ``out``.
+
+Bank units divide their own off voltage
+   An off bottom plate followed about 84% of the swing on ``out``, about 1.7 V peak to peak at
+   P1dB, which no hold voltage fits. Each unit now has a second cap_cmim of its own size from its
+   bottom plate to ground, so an off plate follows about 45% of the swing. The unit doubled to
+   about 82 fF to keep the frequency step, the switches to 24 um per unit, and the fixed capacitor
+   fell from 830 to 560 fF before extraction. The largest bank voltage at 1.32 V and P1dB is 1.35 V
+   at tt, ff_cold and ss_cold on the schematic.
+
+Mid-supply tap drew current while disabled
+   The wide chain of the mid-supply tap draws about 2 uA at ff and 105 C whatever the enable, which
+   read 1.50 uA against the 1 uA off-current row at that crossing. A 2 um PMOS on enb now cuts the
+   tap's stacks from VDD, and the tank block gained the port enb. The crossing reads 0.40 uA
+   (function bench at ff, 105 C, 1.08 V, extracted).
+
+Extraction
+----------
+
+Finger-by-finger RF devices
+   Magic extracts one device per finger, and the kit's RF model (a non-quasi-static PSP) then runs
+   300 devices in the core, which took over 5 minutes for one rf bench. The RF model is fitted to
+   the whole multi-finger device, whose gate resistance depends on the finger count.
+   ``tools/extracted.py`` joins each schematic transistor's fingers again, with the total width,
+   the finger count and the junction areas from the layout and rfmode from the schematic, and
+   keeps every wiring capacitance. The rf bench now takes about 10 seconds.
+
+pre_layout on the extraction
+   The extraction that the sign-off command writes sets pre_layout = 0 on every transistor. The
+   parameter lengthens the gate overlap and adds a gate fringe to stand for layout parasitics: it
+   adds 35 fF to M1's Cgd (113 fF against 78 fF), while Magic extracts about 3 fF between M1's gate
+   and its drain strips. With pre_layout = 0 the NF read 0.5 dB lower than the schematic's. The
+   RF blocks keep pre_layout = 1, which can count a few fF twice and errs on the side of more noise.
+
+Re-centring on the extraction
+   With the core extracted, S11 read -8.5 dB at tt and the tank codes fell to 0 at the slow
+   corners. The moves, all from the extraction with the wires between blocks still estimated:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - element
+        - schematic
+        - extracted
+        - reason
+      * - Lg
+        - 6.55 nH
+        - 6.4 nH
+        - input resonance
+      * - Ls
+        - 2.03 nH
+        - 1.35 nH
+        - least NF at ss_hot and the hot crossing with S11 under -13 dB everywhere
+      * - fixed tank capacitor
+        - 560 fF
+        - 480 fF
+        - codes 1 to 6 at every corner and crossing
+      * - M3's degeneration
+        - 34 ohm (l 1.05 um)
+        - about 23 ohm (l 0.7 um)
+        - Ls's series resistance fell from 2.08 to 1.39 ohm, which lifted the mirror ratio to 21.09
+          at ss_cold
+
+   ``tools/center_input.py --drawn`` searched Ls and Lg with Cex as drawn, at tt and at ss_hot.
+   The least NF at ss_hot came with Ls near 1.3 nH, and three candidates were then run at the four
+   corners and the three crossings. Ls = 1.35 nH and Lg = 6.4 nH give the lowest worst NF
+   (3.60 dB at ss_hot) with S11 at -13.1 dB or better.
+
+Tank codes at the ends of the range
+   With the fixed capacitor at 480 fF the codes are 3 at tt, 1 at ss_hot, ss_cold and ff with wcs
+   passives, and 6 at ff_cold and ss with bcs passives (rf bench, extracted). Every corner and
+   crossing lies in 1 to 6, with no code left over: the spread of the corners takes five steps of
+   about 1.4%. The tank's own bench reads steps of up to 1.52% at the slow corners, just over the
+   1.5% of the budget.
+
+Rule script missed two wide lines side by side
+   The first cut of ``tools/rules.py`` measured spaces with a two-layer check of the metal against
+   its wide part, in which each wide line shields itself, so two wide lines 0.55 um apart reported
+   no space at all. It now runs a one-layer space check and keeps the pairs that touch a wide
+   line, and a test draws two wide Metal2 lines.
 
 Benches and measurements
 ------------------------

@@ -13,13 +13,34 @@ layers = {
 }
 layers = {name: layout.layer(*spec) for name, spec in layers.items()}
 
-# sizes, as in ip/lna_core.sp
-FINGER = 4.0
-M1_LENGTH, M2_LENGTH, M2B_LENGTH = 0.13, 0.13, 0.25
+# sizes from the schematic, so that a change there reaches the layout
+def schematic_sizes(path):
+    sizes = {}
+    for line in open(path):
+        fields = line.split()
+        if fields and fields[0].startswith("x"):
+            sizes[fields[0]] = {key: value for key, _, value in (item.partition("=") for item in fields[1:])
+                                if value}
+    return sizes
+
+
+def microns(text):
+    return float(text.rstrip("u"))
+
+
+SIZES = schematic_sizes("ip/lna_core.sp")
 ROWS = 3
-M1_FINGERS_PER_ROW = 20
-UNITS_PER_ROW = 20
-CEX_SIDE, CIN_SIDE = 13.5, 49.0
+FINGER = microns(SIZES["xm1"]["w"]) / int(SIZES["xm1"]["ng"])
+M1_LENGTH, M2_LENGTH, M2B_LENGTH = (microns(SIZES[name]["l"]) for name in ("xm1", "xm2", "xm2b"))
+M1_FINGERS_PER_ROW = int(SIZES["xm1"]["ng"]) // ROWS
+UNITS_PER_ROW = int(SIZES["xm2"]["ng"]) // (2 * ROWS)
+CEX_W, CEX_L = microns(SIZES["xcex"]["w"]), microns(SIZES["xcex"]["l"])
+CIN_W, CIN_L = microns(SIZES["xcin"]["w"]), microns(SIZES["xcin"]["l"])
+
+# m2 and m2b share diffusion finger for finger, in equal rows
+for name in ("xm2", "xm2b"):
+    if int(SIZES[name]["ng"]) != 2 * ROWS * UNITS_PER_ROW or microns(SIZES[name]["w"]) != FINGER * int(SIZES[name]["ng"]):
+        raise SystemExit(f"lna_core.py: {name} does not fit {ROWS} rows of {UNITS_PER_ROW} units of {FINGER:g} um fingers")
 
 
 def box(layer, x1, y1, x2, y2):
@@ -204,16 +225,16 @@ box("metal2", VDD_X[0], 2.0 + BAR_HIGH[0] - 0.2, VDD_X[1], 2.0 + (ROWS - 1) * RO
 # capacitors above the rows: cex beside the buses, cin to its right
 cap_y = rows_top + 6.0
 cex_x = 1.0
-cin_x = cex_x + CEX_SIDE + 4.5
-place("cmim", {"w": f"{CEX_SIDE:g}u", "l": f"{CEX_SIDE:g}u"}, cex_x, cap_y)
-place("cmim", {"w": f"{CIN_SIDE:g}u", "l": f"{CIN_SIDE:g}u"}, cin_x, cap_y)
+cin_x = cex_x + CEX_W + 4.5
+place("cmim", {"w": f"{CEX_W:g}u", "l": f"{CEX_L:g}u"}, cex_x, cap_y)
+place("cmim", {"w": f"{CIN_W:g}u", "l": f"{CIN_L:g}u"}, cin_x, cap_y)
 
 # src to the bottom plate of cex through a metal5 tab
 box("metal5", SRC_X[0] - 0.2, rows_top + 3.0, SRC_X[1] + 0.2, cap_y)
 stack(3, 5, SRC_X[0], rows_top + 3.0, SRC_X[1], rows_top + 4.0)
 
 # gate: metal4 run to the gap between the capacitors, then up to both plates
-gap_x = (cex_x + CEX_SIDE + 0.6 + cin_x - 0.6) / 2
+gap_x = (cex_x + CEX_W + 0.6 + cin_x - 0.6) / 2
 stack(2, 4, GATE_X[0], rows_top + 1.5, GATE_X[1], rows_top + 2.3)
 box("metal4", GATE_X[0], rows_top + 1.5, gap_x + 0.5, rows_top + 2.3)
 box("metal4", gap_x - 1.0, rows_top + 1.5, gap_x + 1.0, cap_y + 8.0)
@@ -229,6 +250,6 @@ label("src", (SRC_X[0] + SRC_X[1]) / 2, rows_top, "metal3_text")
 label("out", (OUT_X[0] + OUT_X[1]) / 2, 2.0 + BAND_HIGH[0] + 0.4, "metal3_text")
 label("vcas", (VCAS_X[0] + VCAS_X[1]) / 2, 2.0, "metal2_text")
 label("vdd", (VDD_X[0] + VDD_X[1]) / 2, 2.0 + (BAR_HIGH[0] + BAR_HIGH[1]) / 2, "metal2_text")
-label("pad", cin_x + CIN_SIDE / 2, cap_y + CIN_SIDE / 2, "topmetal1_text")
+label("pad", cin_x + CIN_W / 2, cap_y + CIN_L / 2, "topmetal1_text")
 
 layout.write(output)

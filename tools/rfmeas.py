@@ -676,7 +676,6 @@ BREAKDOWN_GROUPS = (
     ("tank_coil", "xdut.xlt"),
     ("lg", "xdut.xlg"),
     ("ls", "xdut.xls"),
-    ("rl", "xdut.xtank.xrl"),
     ("mixer", "xmixer"),
 )
 
