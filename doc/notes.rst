@@ -190,6 +190,69 @@ Tank codes at the ends of the range
    about 1.4%. The tank's own bench reads steps of up to 1.52% at the slow corners, just over the
    1.5% of the budget.
 
+Noise breakdown on the extraction
+   ``make breakdown`` (the noise_breakdown bench, whose post script sums each element's output
+   noise as a share of F - 1) gives, on the extraction with the final sizing:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - element
+        - tt
+        - ss_hot
+        - ff, 105 C, 1.08 V
+      * - M1
+        - 0.476
+        - 0.629
+        - 0.656
+      * - M2
+        - 0.149
+        - 0.217
+        - 0.211
+      * - M2b
+        - 0.146
+        - 0.248
+        - 0.228
+      * - tank coil
+        - 0.048
+        - 0.075
+        - 0.071
+      * - Lg
+        - 0.051
+        - 0.064
+        - 0.064
+      * - Ls
+        - 0.012
+        - 0.014
+        - 0.015
+      * - the rest (the load resistor, the bias and the mixer load among them)
+        - 0.017
+        - 0.022
+        - 0.028
+      * - F - 1
+        - 0.898 (2.78 dB)
+        - 1.269 (3.56 dB)
+        - 1.273 (3.57 dB)
+
+   M2b costs about 0.35 dB at tt and 0.5 dB at ss_hot, against the 0.2 dB of the plan, because its
+   0.25 um channel puts about 1 pF at the node between M2 and M2b. The cascode pair M2 and M2b
+   now takes as much noise as M1 does at every corner. Without M2b's share the NF would read
+   2.44 dB at tt and 3.06 dB at ss_hot. The load resistor's extracted instance keeps Magic's name,
+   so it falls in the rest.
+
+Gain above its budget, P1dB below it
+   The extracted gain at tt is 26.2 dB against the 20 to 25 dB of the budget, because M2b raises
+   the core's output resistance, and the input P1dB is -20.3 dBm against the -15 dBm expected with
+   M2b: M2b leaves its saturation when ``out`` falls near VDD less its threshold, so the downswing
+   is cut near 0.5 V. The P1dB row (-25 dBm) holds with 4.7 dB to spare, and the IIP3 (stretch,
+   -12 dBm) reads -5.5 dBm. The load resistor was not lowered, since that costs NF at the hot
+   corners, where the margin is thinnest.
+
+IM3 not cubic above -40 dBm
+   The iip3 bench started its sweep at -40 dBm, and with M2b the IM3 rose by 3.6 dB per dB from
+   -40 to -35 dBm and 4.5 from -35 to -30 dBm, so the measurement refused the slope. From -50 to
+   -45 dBm the slope is 2.95, and the sweep now starts at -50 dBm.
+
 Rule script missed two wide lines side by side
    The first cut of ``tools/rules.py`` measured spaces with a two-layer check of the metal against
    its wide part, in which each wide line shields itself, so two wide lines 0.55 um apart reported

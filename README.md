@@ -6,62 +6,98 @@ cascode with an extra capacitor Cex across the input device's gate and source, s
 power-constrained simultaneous noise and input matching (PCSNIM), so that the optimum source
 reflection lies on the conjugate of the input reflection at a fixed 4 mA. The technique is carried
 from the 0.25 um, 1 V design of "The Study on Design of the CMOS Cascode LNA" (section 2.2) to this
-process. The output is an LC tank with a 3-bit cap_cmim fine-tune bank, loaded by the gate of the
-following mixer transconductor.
+process. A third stacked device M2b, with its gate at VDD, shares the output swing with the cascode,
+so that no device sees more than 1.5 V at 1.32 V and input P1dB. The output is an LC tank with a
+3-bit cap_cmim fine-tune bank, loaded by the gate of the following mixer transconductor.
 
 ```
  rf ──Lg──┬── pad ──Cin──┬── gate ──┤M1├── src ──Ls── vss
           │              │     └──Cex──────┘
-        Cpad        Rg (lna_bias)        ┤M2├── out ──┬── tank coil ── vdd
-          │              │                 │           ├── lna_tank (tune2:0, RL)
-         vss     M3 mirror, enable   vcas (lna_replica) └── mixer gate
+        Cpad        Rg (lna_bias)        ┤M2├── vcas (lna_replica)
+          │              │                 │
+         vss     M3 mirror, enable        ┤M2b├── vdd
+                                           │
+                                          out ──┬── tank coil ── vdd
+                                                ├── lna_tank (tune2:0, enb, RL)
+                                                └── mixer gate
 ```
 
 | block | file | contents |
 |---|---|---|
-| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um, rfmode 1), M2 (400 um, rfmode 1), Cex and Cin |
+| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cex and Cin |
 | mirror bias | `ip/lna_bias.sp` | M3 at ratio 20 cascoded by M3c on vcas, enable switches, fast start, 68 kOhm rppd gate feed |
-| replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode, rppd feed gated by enb, 5.6 pF on vcas |
-| tank | `ip/lna_tank.sp` | 830 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank with off plates held at VDD/2 |
-| coils | `ip/coil.sp` | lumped Lg (6.55 nH, Q 40), Ls (2.03 nH, Q 15) and tank coil (3 nH, Q 12) |
+| replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode with a triode shunt, rppd feed gated by enb, 5.6 pF on vcas |
+| tank | `ip/lna_tank.sp` | 480 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
+| coils | `ip/coil.sp` | lumped Lg (6.4 nH, Q 40), Ls (1.35 nH, Q 15) and tank coil (3 nH, Q 12) |
 | top level | `ip/lna.sp` | the blocks, the coils, the 100 fF pad and the estimated wires between blocks |
 
 Lg is more than a bond wire gives (about 1 nH/mm), so it stands for the bond wire, the package lead
 and a series inductor on the board.
 
+## Layout
+
+Each block is drawn by one klayout.db script under `layout/` that places the kit's PCells, and
+`make gds` writes the GDS files into `build/gds/`. The core draws M1, M2 and M2b in three rows, in
+which each M2 finger shares its drain diffusion with an M2b finger. The tank interdigitates its
+bank units by bit weight with dummies at the row ends. Each block has its own configuration of
+kind analog in `signoff/` (DRC, LVS, extraction and one row on the block alone), and every block
+passes there. The wires between the blocks, the RF pad and its ESD diodes are not drawn yet.
+
+| block | layout |
+|---|---|
+| lna_core | ![lna_core](doc/images/lna_core.png) |
+| lna_bias | ![lna_bias](doc/images/lna_bias.png) |
+| lna_replica | ![lna_replica](doc/images/lna_replica.png) |
+| lna_tank | ![lna_tank](doc/images/lna_tank.png) |
+
+The pictures come from `make images` (`tools/layout_png.py`). `tools/rules.py` measures LU.b and
+the wide-metal spacing rules on every drawn block in CI. The RF blocks (core and tank) are
+simulated from `tools/extracted.py`, which joins Magic's per-finger transistors back into the
+schematic's multi-finger devices with rfmode 1 and keeps every extracted wiring capacitance.
+
 ## Results
 
-Every figure below comes from `signoff run signoff/jewlna.toml` on the schematic with estimated wire
-loads. No block is drawn yet, so none is from an extracted layout. The worst corner is the one of
-tt, ss_hot, ff_cold and ss_cold that gives the worst value.
+Two runs give the figures below, on the design of this release.
 
-| figure | tt | worst, at | limit |
-|---|---|---|---|
-| noise figure, 2.40 to 2.48 GHz (noise bench) | 2.45 dB | 3.05 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
-| S11, 2.40 to 2.48 GHz (rf bench) | -14.2 dB | -13.2 dB, ff_cold | -8 dB |
-| gain from the available source voltage to the mixer gate at 2.45 GHz (rf bench) | 23.9 dB | 23.1 dB, ss_hot | 12 dB |
-| abs(Gamma_opt - conj(Gamma_in)) at 2.45 GHz (noise bench) | 0.099 | 0.133, ff_cold | 0.25 |
-| least Rollett K, 0.1 to 10 GHz (rf bench) | 2.46 | 2.18, ss_cold | above 1 |
-| largest abs(Delta), 0.1 to 10 GHz (rf bench) | 0.937 | 0.942, ss_cold | below 1 |
-| supply power with the bias current (function bench) | 5.12 mW | | 10.4 mW |
-| input P1dB, single tone (p1db bench) | -13.3 dBm | | -25 dBm |
-| IIP3, tones at 2.44 and 2.45 GHz (iip3 bench) | +0.3 dBm | | -12 dBm (stretch) |
-| transient gain of the whole circuit from enable (function bench) | 23.8 dB | 23.1 dB, ss_hot | 12 dB |
-| gain over 10 mismatch samples at tt (rf bench) | 23.79 to 23.95 dB | | 12 dB |
-| cascode node Vx (function bench) | 0.307 V | 0.259 V, ss_cold | 0.25 to 0.35 V |
-| mirror ratio (function bench) | 20.40 | 20.61, ss_hot | 19 to 21 |
-| bias pin voltage while enabled (function bench) | 0.592 V | 0.675 V, ss_cold | 0.4 to 0.7 V |
-| vcas at ss_cold (function bench) | | 0.885 V | 0.9 V |
-| enable to settled bias (function bench) | 47 ns | 91 ns, ss_hot | 1000 ns |
-| current with enable low (function bench) | 0.033 uA | 0.054 uA, ff_cold | 1 uA |
-| largest device voltage at input P1dB, 1.32 V, code 0 (bank_stress bench) | 1.89 V | | 1.5 V, missed |
-| largest bank device voltage at input P1dB, 1.32 V, code 0 (bank_stress bench) | 1.56 V | | 1.5 V, missed |
+- Extracted: `signoff run signoff/jewlna.toml`, which simulates the four drawn blocks from their
+  extraction, with the wires between blocks and the 100 fF pad still estimated in `ip/lna.sp`.
+- Schematic: `signoff sim signoff/jewlna.toml rf noise function --schematic --samples 0` at each
+  corner, and p1db and iip3 at tt. The drawn blocks' schematics carry no wire loads of their own.
 
-The rf bench's AC gain and the function bench's transient gain agree at tt: 23.86 dB against
-23.84 dB. The two device-voltage rows are missed because the amplifier compresses only when `out`
-swings about 1 V. They stand in `signoff/pending` with the reason, together with the model, every
-layout and the datasheet, which are not built yet. The design notes are in `doc/notes.rst` and the
-review of the plan in `doc/design_review.rst`.
+The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the worst value.
+
+| figure (bench) | schematic, tt | schematic, worst | extracted, tt | extracted, worst | limit |
+|---|---|---|---|---|---|
+| noise figure, 2.40 to 2.48 GHz (noise) | 2.72 dB | 3.43 dB, ss_hot | 2.82 dB | 3.61 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
+| S11, 2.40 to 2.48 GHz (rf) | -14.4 dB | -12.5 dB, ff_cold | -14.2 dB | -13.3 dB, ff_cold | -8 dB |
+| gain, available source voltage to mixer gate, 2.45 GHz (rf) | 25.2 dB | 24.0 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
+| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.039 | 0.062, ff_cold | 0.060 | 0.084, ff_cold | 0.25 |
+| least Rollett K, 0.1 to 10 GHz (rf) | 11.9 | 10.1, ff_cold | 7.81 | 6.19, ss_cold | above 1 |
+| largest abs(Delta), 0.1 to 10 GHz (rf) | 0.887 | 0.895, ss_cold | 0.901 | 0.912, ss_cold | below 1 |
+| supply power with the bias current (function) | 5.12 mW | | 5.12 mW | | 10.4 mW |
+| input P1dB, single tone (p1db) | -19.2 dBm | | -20.3 dBm | | -25 dBm |
+| IIP3, tones at 2.44 and 2.45 GHz (iip3) | -3.5 dBm | | -5.5 dBm | | -12 dBm (stretch) |
+| transient gain from enable (function) | 25.2 dB | 24.0 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
+| gain over 10 mismatch samples at tt (rf) | | | 25.92 to 26.45 dB | | 12 dB |
+| cascode node Vx (function) | 0.296 V | 0.2526 V, ss_hot | 0.296 V | 0.2525 V, ss_hot | 0.25 to 0.35 V |
+| M2 above its saturation voltage (function) | | 0.118 V, ss_cold | | 0.118 V, ss_cold | 0.1 V at ss_cold and ss_hot |
+| mirror ratio (function) | 20.41 | 20.56, ss_cold | 20.43 | 20.60, ss_cold | 19 to 21 |
+| bias pin voltage while enabled (function) | 0.589 V | 0.672 V, ss_cold | 0.589 V | 0.672 V, ss_cold | 0.4 to 0.7 V |
+| vcas at ss_cold (function) | | 0.896 V | | 0.896 V | 0.9 V |
+| enable to settled bias (function) | 44 ns | 89 ns, ss_hot | 44 ns | 90 ns, ss_hot | 1000 ns |
+| current with enable low (function) | 0.004 uA | 0.011 uA, ss_hot | 0.004 uA | 0.011 uA, ss_hot | 1 uA |
+| current with enable low at ff, 105 C, 1.08 V (function) | | | | 0.40 uA | 1 uA |
+| NF at ff, 105 C, 1.08 V (noise) | | 3.50 dB | | 3.61 dB | 4.0 dB |
+| largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.40 V, ff_cold | 1.5 V |
+| largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.37 V, ff_cold | 1.5 V |
+| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) | | | 1.46 V | 1.60 V, ss_cold | printed only |
+
+The extracted run ends with SIGNOFF OPEN: every row is met except the two model rows, which stand
+in `signoff/pending` with the model, the drawn assembly and the datasheet, none of which is built
+yet. The crossings outside the four corners are in `doc/crossings.rst`, the design notes in
+`doc/notes.rst` and the review of the plan in `doc/design_review.rst`. Above input P1dB the swing
+keeps growing, so at -10 dBm a device sees up to 1.60 V at ss_cold and 1.32 V. The bypass gain step
+of later work is what makes such inputs safe.
 
 ## Tools
 
@@ -70,17 +106,25 @@ The project needs these tools, which it does not contain:
 - `signoff`, the sign-off command. Its last line decides, and only `SIGNOFF PASS` is signed off.
   While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`, which is not a sign-off.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
-- Python 3 with numpy, and pytest for the tests.
+- KLayout with the kit's PCells, for `make gds` and the layout pictures.
+- Python 3 with numpy and the klayout module, and pytest for the tests.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | runs the rf, noise, function, p1db and iip3 benches at tt through `signoff sim` and prints the results table |
-| `make test` | runs the tests of the measurements in `tools/rfmeas.py` |
-| `make ci` | the test command of CI: the tests, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make test` | runs the tests of `tools/rfmeas.py` and `tools/rules.py` |
+| `make gds` | draws the four blocks into `build/gds/` |
+| `make extracted` | writes the netlists of the drawn RF blocks that the sign-off simulates, into `build/extracted/jewlna/` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on every drawn block |
+| `make ci` | the test command of CI: the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make breakdown` | the noise of each element at 2.45 GHz as its share of F - 1, at tt |
+| `make images` | the layout pictures in `doc/images/` |
 | `make gmid` | the gm/Id, fT and noise-parameter sweep of M1's finger used in sizing |
 | `make blocks` | the bias and tank block benches at tt |
 
 `tools/center_input.py` searches Cex, Ls and Lg on the whole circuit for the least noise figure with
 S11 under -14 dB and a Gamma error under 0.10, and prints the values to type into the netlists.
+With `--drawn` it holds Cex as drawn and searches Ls and Lg on the extraction. The crossings run
+with `signoff sim benches/crossings.toml BENCH --corner NAME`.
