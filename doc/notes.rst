@@ -241,12 +241,11 @@ Noise breakdown on the extraction
    so it falls in the rest.
 
 Gain above its budget, P1dB below it
-   The extracted gain at tt is 26.2 dB against the 20 to 25 dB of the budget, because M2b raises
-   the core's output resistance, and the input P1dB is -20.3 dBm against the -15 dBm expected with
-   M2b: M2b leaves its saturation when ``out`` falls near VDD less its threshold, so the downswing
-   is cut near 0.5 V. The P1dB row (-25 dBm) holds with 4.7 dB to spare, and the IIP3 (stretch,
-   -12 dBm) reads -5.5 dBm. The load resistor was not lowered, since that costs NF at the hot
-   corners, where the margin is thinnest.
+   The extracted gain at tt is 26.2 dB against the 20 to 25 dB of the budget. The gain goes as
+   R_L/(w Ls), and the re-centring took Ls from 2.03 to 1.35 nH. The input P1dB is -20.3 dBm
+   against the -15 dBm expected with M2b (-19.2 dBm on the schematic). The P1dB row (-25 dBm)
+   holds with 4.7 dB to spare, and the IIP3 (stretch, -12 dBm) reads -5.5 dBm. The load resistor
+   was not lowered, since that costs NF at the hot corners, where the margin is thinnest.
 
 IM3 not cubic above -40 dBm
    The iip3 bench started its sweep at -40 dBm, and with M2b the IM3 rose by 3.6 dB per dB from
