@@ -68,7 +68,9 @@ First review
      - serious
      - Each drawn block gets a configuration of kind analog, and the assembly is drawn last and
        replaces the blocks as the listed cell.
-     - later work: no block is drawn yet, and every layout stands in the pending list.
+     - ``signoff run`` on the four analog configurations (lna_core, lna_bias, lna_replica,
+       lna_tank), and the planted layout fault core_gate_via, which must fail the core's LVS. The
+       assembly is later work and stands in the pending list.
    * - m1
      - With enable low, an ideal 200 uA source has nowhere to go, and bank pull-ups still draw current.
      - minor
@@ -96,7 +98,8 @@ First review
      - minor
      - The values come from the two-port with Cgd, the pad and Cin, and Lg and Ls are re-centred on
        the extracted netlist.
-     - s11 row; re-centring after extraction is later work.
+     - s11 row on the extracted blocks; Lg and Ls were re-centred on the extraction, as the design
+       notes record.
 
 Second review
 -------------
