@@ -38,6 +38,8 @@ build/gds/%.gds: layout/%.py ip/%.sp
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r $< -rd output=$@
 
+build/gds/lna_bias.gds build/gds/lna_replica.gds: layout/draw.py
+
 rules: gds
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS file in build/gds" >&2; exit 1; }
 	$(PYTHON) tools/rules.py build/gds/*.gds
