@@ -14,12 +14,12 @@ vgendd vdd_gen 0 {vdd}
 
 * input network as at the top level
 rsource pad_source 0 50
-xlg pad_source pad coil l=6.55n q=40 f=2.45g
+xlg pad_source pad coil l=6.4n q=40 f=2.45g
 cpad pad 0 100f
 
 * amplifier
 xcore pad gate src vcas out vdd 0 lna_core
-xls src 0 coil l=2.03n q=15 f=2.45g
+xls src 0 coil l=1.35n q=15 f=2.45g
 xlt out vdd coil l=3n q=12 f=2.45g
 xbias ibias en enb gate_feed vcas vdd_bias 0 lna_bias
 xreplica enb vcas vdd_rep 0 lna_replica

@@ -15,7 +15,7 @@ jewlna tank at code 0 under the compression swing: device voltages, off-node lev
 vsupply vdd 0 {vdd}
 vbank bankvdd 0 {vdd}
 
-* drive at the compression swing, then at the swing of a -10 dBm input
+* drive at the compression swing, then 20% above it
 * each amplitude ramps in over 10 ns to keep the start-up beat of the tank out of the peaks
 bdrive vdd out i = {first}*min(max((time-20n)/10n, 0), 1)*sin(2*pi*{frequency}*(time-20n))
 + + {second}*min(max((time-170n)/10n, 0), 1)*sin(2*pi*{frequency}*(time-20n))
