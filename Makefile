@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test signoff ci gmid blocks gds extracted rules breakdown images clean
+.PHONY: all test signoff ci gmid blocks gds extracted rules breakdown images model datasheet clean
 
 all:
 	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
@@ -23,6 +23,14 @@ gmid:
 
 blocks:
 	$(SIGNOFF) sim $(MAIN) bias tank tank_stress --corner tt
+
+# the sweeps run at tt only, each in its own folder under build/signoff/datasheet.sim.*
+datasheet:
+	for sweep in sweep_bias sweep_fingers sweep_cex; do \
+	  $(SIGNOFF) sim benches/datasheet.toml $$sweep --corner tt || exit 1; done
+	test -d build/signoff/jewlna.sim.gmid/spec/gmid/tt || $(MAKE) gmid
+	test -d "build/signoff/jewlna.sim.bias+tank+tank_stress/spec/tank/tt" || $(MAKE) blocks
+	$(PYTHON) tools/datasheet_plots.py
 
 breakdown: gds extracted
 	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner tt
@@ -55,8 +63,16 @@ signoff: gds extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$config"; $(SIGNOFF) run $$config; done
 
-ci: test rules signoff
+ci: model test rules signoff
 	@echo "== signoff/pending"; cat signoff/pending
+
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -o build/model/jewlna_model_tb.vvp model/jewlna_model.sv model/jewlna_model_tb.sv
+	vvp -n build/model/jewlna_model_tb.vvp
+	verilator --binary -j 1 --Mdir build/model/verilator --top-module jewlna_model_tb \
+	  -o jewlna_model_tb model/jewlna_model.sv model/jewlna_model_tb.sv
+	build/model/verilator/jewlna_model_tb
 
 clean:
 	rm -rf build

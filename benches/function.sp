@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 .include code_loop.sp
 
-save v(src) v(mg) v(xdut.xcore.x) v(xdut.xcore.xb) v(xdut.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xls.l1#branch
+save v(src) v(mg) v(xdut.xfront.xtop.xcore.x) v(xdut.xfront.xtop.xcore.xb) v(xdut.xfront.xtop.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xfront.xls.l1#branch
 tran 5p $&tstop 0 5p
 
 * bias and supply before the tone, off state before enable
@@ -52,15 +52,15 @@ let t_on_from = ttone - 100n
 let t_on_to = ttone - 10n
 let t_off_from = ten - 40n
 let t_off_to = ten - 5n
-let ils = l.xdut.xls.l1#branch
+let ils = l.xdut.xfront.xls.l1#branch
 let isupply = -i(vdd)
 let ipin = i(vpin)
 meas tran i_m1 avg ils from=$&t_on_from to=$&t_on_to
 meas tran i_pin avg ipin from=$&t_on_from to=$&t_on_to
 meas tran i_vdd avg isupply from=$&t_on_from to=$&t_on_to
-meas tran vx_v avg v(xdut.xcore.x) from=$&t_on_from to=$&t_on_to
-meas tran vcas_v avg v(xdut.vcas) from=$&t_on_from to=$&t_on_to
-meas tran vxb_v avg v(xdut.xcore.xb) from=$&t_on_from to=$&t_on_to
+meas tran vx_v avg v(xdut.xfront.xtop.xcore.x) from=$&t_on_from to=$&t_on_to
+meas tran vcas_v avg v(xdut.xfront.xtop.vcas) from=$&t_on_from to=$&t_on_to
+meas tran vxb_v avg v(xdut.xfront.xtop.xcore.xb) from=$&t_on_from to=$&t_on_to
 meas tran pin_v avg v(ibias) from=$&t_on_from to=$&t_on_to
 meas tran i_off_vdd avg isupply from=$&t_off_from to=$&t_off_to
 meas tran i_off_pin avg ipin from=$&t_off_from to=$&t_off_to

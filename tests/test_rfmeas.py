@@ -948,7 +948,7 @@ def write_raw(path, vectors):
 def breakdown_case(first="m2", second="m2b"):
     """Output noise with a gain of 2 from the source: m1 half of F - 1, then 0.3, 0.1 and 0.1."""
     reference = 4 * rfmeas.BOLTZMANN * rfmeas.T0 * 50.0 * 4.0
-    parts = {"xdut.xcore.xm1": 0.5, f"xdut.xcore.x{first}": 0.3, f"xdut.xcore.x{second}": 0.1, "xdut.xlg": 0.1}
+    parts = {"xdut.xfront.xtop.xcore.xm1": 0.5, f"xdut.xfront.xtop.xcore.x{first}": 0.3, f"xdut.xfront.xtop.xcore.x{second}": 0.1, "xdut.xfront.xlg": 0.1}
     vectors = {"inoise_spectrum": math.sqrt(reference) / 2.0}
     for element, share in parts.items():
         total = f"onoise_n.{element}.nsg13_lv_nmos"
@@ -994,3 +994,146 @@ def test_breakdown_fails_on_bad_input(tmp_path, damage):
     result, _ = run_cli("breakdown", tmp_path)
     assert result.returncode == 1
     assert ("missing" if damage == "missing" else "not an ngspice ASCII raw file") in result.stderr
+
+
+# design sweeps
+
+def write_sweep(folder, name, names, columns, fmin_of_point, source_z=SOURCE_Z, yopt=0.02 - 0.01j):
+    points = np.arange(len(columns[0]))
+    write_table(folder / f"{name}.dat", ["point", *names], [points, *columns])
+    for point, fmin in enumerate(fmin_of_point):
+        write_noise_cases(folder, fmin, 20.0, yopt[point] if np.ndim(yopt) else yopt,
+                          prefix=f"{name}_point{point}_case", frequencies=np.array([2.40e9, 2.45e9, 2.50e9]),
+                          source_z=source_z)
+
+
+def write_bias_sweep(folder, fmin, density=(5.0, 10.0, 16.6667, 30.0)):
+    density = np.asarray(density)
+    current = density * 240 / 1e3
+    write_sweep(folder, "bias", ["id_ma", "density_ua_per_um", "vgs_v", "gm_over_id"],
+                [current, density, 0.5 + density / 100, 20 / np.sqrt(density)], fmin)
+    write_settings(folder / "bias.txt", chosen_ma=4.0, width_um=240.0)
+
+
+@pytest.mark.parametrize("fmin, least_density", [
+    ([1.6, 1.4, 1.3, 1.2], 30.0),
+    ([1.2, 1.3, 1.4, 1.6], 5.0),
+])
+def test_sweep_bias_in_both_orders(tmp_path, fmin, least_density):
+    write_bias_sweep(tmp_path, fmin)
+    sweep = rfmeas.bias_sweep(tmp_path)
+    assert sweep["chosen"] == 2
+    assert np.allclose(sweep["fmin_db"], 10 * np.log10(fmin), atol=1e-6)
+    result, figures = run_cli("sweep_bias", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert one(figures, "fmin_db_chosen") == pytest.approx(10 * math.log10(fmin[2]), abs=1e-5)
+    assert one(figures, "fmin_db_least") == pytest.approx(10 * math.log10(1.2), abs=1e-5)
+    assert one(figures, "density_at_least_ua_per_um") == pytest.approx(least_density)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("no_case", "no file matches bias_point1_case"),
+    ("no_settings", "bias.txt: missing"),
+    ("no_chosen", "0 rows at 4"),
+    ("numbering", "not numbered"),
+    ("garbled", "is not a number"),
+    ("width", "density and current disagree"),
+])
+def test_sweep_bias_fails_on_bad_input(tmp_path, damage, message):
+    write_bias_sweep(tmp_path, [1.6, 1.4, 1.3, 1.2])
+    table = tmp_path / "bias.dat"
+    if damage == "no_case":
+        for path in tmp_path.glob("bias_point1_case*.dat"):
+            path.unlink()
+    elif damage == "no_settings":
+        (tmp_path / "bias.txt").unlink()
+    elif damage == "no_chosen":
+        write_settings(tmp_path / "bias.txt", chosen_ma=4.5, width_um=240.0)
+    elif damage == "numbering":
+        lines = table.read_text().splitlines()
+        lines[2] = " 5" + lines[2][len(" 1.000000000e+00"):]
+        table.write_text("\n".join(lines) + "\n")
+    elif damage == "garbled":
+        table.write_text(table.read_text().replace("3.000000000e+01", "3.0e+01x", 1))
+    elif damage == "width":
+        write_settings(tmp_path / "bias.txt", chosen_ma=4.0, width_um=120.0)
+    result, _ = run_cli("sweep_bias", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_sweep_fingers(tmp_path):
+    write_sweep(tmp_path, "fingers", ["finger_um", "fingers"], [[1.0, 2.0, 4.0, 8.0], [240, 120, 60, 30]],
+                [1.7, 1.5, 1.4, 1.33])
+    result, figures = run_cli("sweep_fingers", tmp_path)
+    assert result.returncode == 0, result.stderr
+    for width, fmin in ((1, 1.7), (2, 1.5), (4, 1.4), (8, 1.33)):
+        assert one(figures, f"fmin_db_finger_{width}um") == pytest.approx(10 * math.log10(fmin), abs=1e-5)
+
+
+def test_sweep_fingers_fails_on_a_repeated_width(tmp_path):
+    write_sweep(tmp_path, "fingers", ["finger_um"], [[2.0, 2.0]], [1.5, 1.4])
+    result, _ = run_cli("sweep_fingers", tmp_path)
+    assert result.returncode == 1
+    assert "appears twice" in result.stderr
+
+
+# zin and yopt of each cex point: matched, mismatched in size, and the two reactive signs
+CEX_ZIN = [50.0, 50.0, 50 + 20j, 50 + 20j]
+CEX_ZOPT = [50.0, 100.0, 50 - 20j, 50 + 20j]
+
+
+def write_cex_sweep(folder, fmin=(1.5, 1.4, 1.3, 1.2), percent=(0.0, 50.0, 100.0, 150.0)):
+    zin = np.array(CEX_ZIN, dtype=complex)
+    write_sweep(folder, "cex", ["cex_pct", "cex_ff", "ls_nh", "lg_nh", "zin"],
+                [np.asarray(percent), np.asarray(percent) * 2.75, [0.5, 0.8, 1.0, 1.2], [12, 9, 8, 7], zin],
+                fmin, source_z=[50, 20, 120, 50 + 50j, 50 - 50j, 25 - 25j, 100 + 60j],
+                yopt=1 / np.array(CEX_ZOPT, dtype=complex))
+
+
+def test_sweep_cex_known_answers(tmp_path):
+    fmin = (1.5, 1.4, 1.3, 1.2)
+    write_cex_sweep(tmp_path, fmin)
+    sweep = rfmeas.cex_sweep(tmp_path)
+    assert sweep["drawn"] == 2
+    # F at 50 ohm is Fmin + Rn/Gs |Ys - Yopt|^2, with Rn = 20 ohm
+    for point, zopt in enumerate(CEX_ZOPT):
+        expected = fmin[point] + 20.0 * 50.0 * abs(1 / 50 - 1 / zopt) ** 2
+        assert sweep["nf_db"][point] == pytest.approx(10 * math.log10(expected), abs=1e-5)
+    gamma_20 = (20j) / (100 + 20j)
+    assert sweep["gamma_error"][0] == pytest.approx(0.0, abs=1e-6)
+    assert sweep["gamma_error"][1] == pytest.approx(1 / 3, abs=1e-5)
+    assert sweep["gamma_error"][2] == pytest.approx(0.0, abs=1e-5)
+    assert sweep["gamma_error"][3] == pytest.approx(2 * abs(gamma_20.imag), abs=1e-5)
+
+
+@pytest.mark.parametrize("fmin, least_percent", [((1.5, 1.4, 1.3, 1.2), 150.0), ((1.2, 1.3, 1.4, 1.5), 0.0)])
+def test_sweep_cex_least_in_both_orders(tmp_path, fmin, least_percent):
+    write_cex_sweep(tmp_path, fmin, percent=(0.0, 50.0, 100.0, 150.0))
+    result, figures = run_cli("sweep_cex", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert one(figures, "cex_pct_at_least") == pytest.approx(least_percent)
+    assert one(figures, "cex100_gamma_error") == pytest.approx(0.0, abs=1e-5)
+    assert one(figures, "nf_db_least") == pytest.approx(min(one(figures, f"cex{p:g}_nf_db") for p in (0, 50, 100, 150)))
+
+
+@pytest.mark.parametrize("percent, message", [
+    ((0.0, 50.0, 150.0, 200.0), "0 rows at 100"),
+    ((0.0, 100.0, 100.0, 200.0), "2 rows at 100"),
+])
+def test_sweep_cex_needs_one_drawn_row(tmp_path, percent, message):
+    write_cex_sweep(tmp_path, percent=percent)
+    result, _ = run_cli("sweep_cex", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+
+
+def test_sweep_cex_fails_without_zin(tmp_path):
+    write_cex_sweep(tmp_path)
+    table = tmp_path / "cex.dat"
+    lines = table.read_text().splitlines()
+    lines[0] = lines[0].replace("zin", "zzz")
+    table.write_text("\n".join(lines) + "\n")
+    result, _ = run_cli("sweep_cex", tmp_path)
+    assert result.returncode == 1
+    assert "no column 'zin'" in result.stderr

@@ -506,6 +506,74 @@ def gmid_figures(vgs, current, gm, cgg, width_um, densities=GMID_DENSITIES_UA_PE
     return figures
 
 
+# design sweeps
+
+SWEEP_MATCH = 1e-3
+
+
+def sweep_fits(folder, name):
+    """The table NAME.dat of a sweep and the noise fit at 2.45 GHz of each of its points."""
+    table = read_table(Path(folder) / f"{name}.dat")
+    points = table.scale("point")
+    if not np.array_equal(points, np.arange(len(points))):
+        raise MeasureError(f"{table.path}: points are not numbered 0, 1, 2 and on")
+    fits = []
+    for point in range(len(points)):
+        zs, factor = read_noise_cases(folder, f"{name}_point{point}_case*.dat", [CENTRE_HZ])
+        try:
+            fits.append(fit_at(zs[0], factor[0], CENTRE_HZ))
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}: point {point}: {error}") from None
+    return table, fits
+
+
+def sweep_row(values, target, source):
+    matches = np.nonzero(np.abs(np.asarray(values) - target) <= SWEEP_MATCH * max(abs(target), 1.0))[0]
+    if len(matches) != 1:
+        raise MeasureError(f"{source}: {len(matches)} rows at {target:g}, exactly one is needed")
+    return int(matches[0])
+
+
+def bias_sweep(folder):
+    settings = read_settings(Path(folder) / "bias.txt", ("chosen_ma", "width_um"))
+    table, fits = sweep_fits(folder, "bias")
+    current = table.real("id_ma")
+    density = table.real("density_ua_per_um")
+    if np.any(np.abs(density * settings["width_um"] / 1e3 - current) > SWEEP_MATCH * current):
+        raise MeasureError(f"{table.path}: density and current disagree with a width of {settings['width_um']:g} um")
+    return {
+        "density": density,
+        "gm_over_id": table.real("gm_over_id"),
+        "fmin_db": np.array([db10(fit.fmin) for fit in fits]),
+        "chosen": sweep_row(current, settings["chosen_ma"], str(table.path)),
+    }
+
+
+def finger_sweep(folder):
+    table, fits = sweep_fits(folder, "fingers")
+    width = table.real("finger_um")
+    if len(set(width)) != len(width):
+        raise MeasureError(f"{table.path}: a finger width appears twice")
+    return {"finger_um": width, "fmin_db": np.array([db10(fit.fmin) for fit in fits])}
+
+
+def cex_sweep(folder):
+    """Per Cex: the coils of the 50 ohm match, the NF from 50 ohm and the Gamma error at 2.45 GHz."""
+    table, fits = sweep_fits(folder, "cex")
+    percent = table.real("cex_pct")
+    zin = table.phasor("zin")
+    return {
+        "cex_pct": percent,
+        "cex_ff": table.real("cex_ff"),
+        "ls_nh": table.real("ls_nh"),
+        "lg_nh": table.real("lg_nh"),
+        "zin": zin,
+        "nf_db": np.array([db10(factor_at(fit, 1.0 / Z0)) for fit in fits]),
+        "gamma_error": np.array([gamma_error(fit.zopt, impedance) for fit, impedance in zip(fits, zin)]),
+        "drawn": sweep_row(percent, 100.0, str(table.path)),
+    }
+
+
 # subcommands
 
 def measure_noise(folder):
@@ -667,15 +735,40 @@ def measure_gmid(folder):
     return figures
 
 
+def measure_sweep_bias(folder):
+    sweep = bias_sweep(folder)
+    least_db, least_density = least(sweep["fmin_db"], sweep["density"])
+    return [
+        ("fmin_db_chosen", sweep["fmin_db"][sweep["chosen"]]),
+        ("fmin_db_least", least_db),
+        ("density_at_least_ua_per_um", least_density),
+    ]
+
+
+def measure_sweep_fingers(folder):
+    sweep = finger_sweep(folder)
+    return [(f"fmin_db_finger_{width:g}um", value) for width, value in zip(sweep["finger_um"], sweep["fmin_db"])]
+
+
+def measure_sweep_cex(folder):
+    sweep = cex_sweep(folder)
+    figures = []
+    for percent, nf, error in zip(sweep["cex_pct"], sweep["nf_db"], sweep["gamma_error"]):
+        figures += [(f"cex{percent:g}_nf_db", nf), (f"cex{percent:g}_gamma_error", error)]
+    least_db, least_percent = least(sweep["nf_db"], sweep["cex_pct"])
+    figures += [("nf_db_least", least_db), ("cex_pct_at_least", least_percent)]
+    return figures
+
+
 # noise breakdown
 
 BREAKDOWN_GROUPS = (
-    ("m1", "xdut.xcore.xm1"),
-    ("m2b", "xdut.xcore.xm2b"),
-    ("m2", "xdut.xcore.xm2"),
+    ("m1", "xdut.xfront.xtop.xcore.xm1"),
+    ("m2b", "xdut.xfront.xtop.xcore.xm2b"),
+    ("m2", "xdut.xfront.xtop.xcore.xm2"),
     ("tank_coil", "xdut.xlt"),
-    ("lg", "xdut.xlg"),
-    ("ls", "xdut.xls"),
+    ("lg", "xdut.xfront.xlg"),
+    ("ls", "xdut.xfront.xls"),
     ("mixer", "xmixer"),
 )
 
@@ -744,6 +837,9 @@ COMMANDS = {
     "iip3": measure_iip3,
     "gmid": measure_gmid,
     "breakdown": measure_breakdown,
+    "sweep_bias": measure_sweep_bias,
+    "sweep_fingers": measure_sweep_fingers,
+    "sweep_cex": measure_sweep_cex,
 }
 
 
