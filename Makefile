@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all test signoff ci gmid blocks gds extracted rules breakdown images model datasheet clean
+.PHONY: touchstone all test signoff ci gmid blocks gds extracted rules breakdown images model datasheet clean
 
 all:
 	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
@@ -34,6 +34,11 @@ datasheet:
 
 breakdown: gds extracted
 	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner tt
+
+# two-port with noise parameters at tt for system simulation, left in build/
+touchstone: gds extracted
+	$(SIGNOFF) sim $(MAIN) rf noise --corner tt --samples 0 --out build/signoff/touchstone
+	$(PYTHON) tools/touchstone.py build/signoff/touchstone/spec/rf/tt build/signoff/touchstone/spec/noise/tt build/jewlna_tt.s2p
 
 images: gds
 	@mkdir -p doc/images

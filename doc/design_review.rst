@@ -48,7 +48,10 @@ First review
      - serious
      - gain = Gm/(Y22 + Y_tank), a two-sided row on the signed error, and a known-answer recombination
        test.
-     - later work: the model bench is not built yet and stands in the pending list.
+     - model_agreement row (two-sided, every corner); model_composition row at tt, which recombines
+       the front and load runs within 0.1 dB of the whole circuit; tests/test_model_bench.py, whose
+       case without Y22 reads over 3 dB high. The split falls at the assembly's out pin, so Y22
+       holds the tank's on-chip parts and Y_tank is the tank coil with the mixer load.
    * - R5
      - Two diodes at M1's density put vcas at 1.04 to 1.17 V at ss and 1.08 V, and a diode reference
        at VDS = VGS against M1 at 0.3 V gives a 16% ratio error.
@@ -192,7 +195,9 @@ and on arithmetic on the plan's figures.
      - serious
      - The model's compression is fitted on the core and tank together, with M2b, the chosen code and
        the mixer load.
-     - Later work: the model is not built yet and stands in the pending list.
+     - The model bench fits the cubic on a transient of the whole circuit at the chosen code with
+       the mixer load, at -40 dBm and at the first level from -20 dBm up that compresses by 0.5 dB,
+       and prints the model's P1dB (model.p1db_dbm) beside the p1db bench's.
    * - T6
      - M2b divides the core's swing but does not limit it, and the off bank plates span 1.73 V peak
        to peak at -10 dBm, so no hold voltage fits one switch.

@@ -288,3 +288,15 @@ A window outside the run reads zero
 
 rppd has three terminals
    The kit's rppd carries a body node. A two-node instance stops ngspice with an unknown subckt.
+
+One-point noise runs make no integrated plot
+   A ``.noise`` run at a single frequency leaves the spectrum as the current plot, so the model
+   bench's ``setplot previous`` found no ``inoise_spectrum``. It now runs three points around
+   2.45 GHz and reads the one at 2.45 GHz.
+
+A circuit whose gain expands first
+   The model bench fitted its cubic at -20 dBm, where the design compresses by 1.1 dB at tt. With
+   M1 a decade narrow (the m1_decade fault), the gain rose by 0.6 dB there, and the fit stopped
+   the bench, which would have turned the fault into a crash rather than a failed row. The bench
+   now steps the large level up from -20 dBm in 4 dB steps, at most six, and fits at the first
+   level that compresses by 0.5 dB. The design still fits at -20 dBm at every corner.

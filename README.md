@@ -91,10 +91,15 @@ The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the wo
 | largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.40 V, ff_cold | 1.5 V |
 | largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.37 V, ff_cold | 1.5 V |
 | largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) | | | 1.46 V | 1.60 V, ss_cold | printed only |
+| model gain at 2.45 GHz (model) | | | 26.17 dB | 24.97 dB, ss_hot | 12 dB |
+| model gain minus transistor gain (model) | | | -0.010 dB | -0.014 dB, ff_cold | -0.5 to 0.5 dB |
+| model input P1dB (model) | | | -20.3 dBm | -21.6 dBm, ff_cold | printed beside p1db |
 
-The extracted run ends with SIGNOFF OPEN: every row is met except the two model rows, which stand
-in `signoff/pending` with the model, the drawn assembly and the datasheet, none of which is built
-yet. The crossings outside the four corners are in `doc/crossings.rst`, the design notes in
+The model figures come from the model bench (`tools/model_bench.py`), which takes the model's
+parameters from runs of the extracted blocks at the same corner and runs the model in Icarus. The
+extracted run ends with SIGNOFF PASS. The drawn assembly with the wires between blocks, the RF pad
+and its ESD diodes is not drawn yet, and it stands in `signoff/pending` with the part of the
+datasheet that waits for it. The datasheet is `doc/datasheet.rst`. The crossings outside the four corners are in `doc/crossings.rst`, the design notes in
 `doc/notes.rst` and the review of the plan in `doc/design_review.rst`. Above input P1dB the swing
 keeps growing, so at -10 dBm a device sees up to 1.60 V at ss_cold and 1.32 V. The bypass gain step
 of later work is what makes such inputs safe.
@@ -107,22 +112,29 @@ The project needs these tools, which it does not contain:
   While rows stand in `signoff/pending` it ends with `SIGNOFF OPEN`, which is not a sign-off.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
 - KLayout with the kit's PCells, for `make gds` and the layout pictures.
-- Python 3 with numpy and the klayout module, and pytest for the tests.
+- Python 3 with numpy and the klayout module, pytest for the tests and matplotlib for the curves.
+- Icarus Verilog and Verilator, for the real-number model and its testbench.
+
+jewlna has no synthesised logic, since enable and the tune code are static pins decoded by
+transistors, so no OpenROAD flow runs.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | runs the rf, noise, function, p1db and iip3 benches at tt through `signoff sim` and prints the results table |
-| `make test` | runs the tests of `tools/rfmeas.py` and `tools/rules.py` |
+| `make test` | runs the tests of the measurement, rule, model bench and plot scripts |
 | `make gds` | draws the four blocks into `build/gds/` |
 | `make extracted` | writes the netlists of the drawn RF blocks that the sign-off simulates, into `build/extracted/jewlna/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on every drawn block |
-| `make ci` | the test command of CI: the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make ci` | the test command of CI: the model testbench, the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make breakdown` | the noise of each element at 2.45 GHz as its share of F - 1, at tt |
 | `make images` | the layout pictures in `doc/images/` |
 | `make gmid` | the gm/Id, fT and noise-parameter sweep of M1's finger used in sizing |
 | `make blocks` | the bias and tank block benches at tt |
+| `make model` | the model's self-checking testbench in Icarus and in Verilator |
+| `make datasheet` | the design sweeps at tt and the datasheet's curves in `doc/images/` |
+| `make touchstone` | the two-port with noise parameters at tt, in `build/jewlna_tt.s2p` |
 
 `tools/center_input.py` searches Cex, Ls and Lg on the whole circuit for the least noise figure with
 S11 under -14 dB and a Gamma error under 0.10, and prints the values to type into the netlists.
