@@ -47,9 +47,11 @@ images: gds
 
 gds: $(BLOCKS:%=build/gds/%.gds)
 
+# the kit's pcell library writes fixed-name files into the temp folder, so two builds side by
+# side (the planted faults) can delete each other's; each block gets a temp folder of its own
 build/gds/%.gds: layout/%.py ip/%.sp
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r $< -rd output=$@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r $< -rd output=$@
 
 build/gds/lna_bias.gds build/gds/lna_replica.gds: layout/draw.py
 

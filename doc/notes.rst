@@ -300,3 +300,9 @@ A circuit whose gain expands first
    the bench, which would have turned the fault into a crash rather than a failed row. The bench
    now steps the large level up from -20 dBm in 4 dB steps, at most six, and fits at the first
    level that compresses by 0.5 dB. The design still fits at -20 dBm at every corner.
+
+Two layout builds side by side
+   The kit's PCell library writes its preprocessed modules under fixed names into the temp folder
+   and deletes them after loading. With two planted faults rebuilding the GDS files at the same
+   time, one KLayout deleted the other's file and the build failed. Each block's KLayout now runs
+   with a temp folder of its own under ``build/tmp``.
