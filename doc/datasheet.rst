@@ -223,7 +223,9 @@ Bias point (sweep_bias)
 Finger split (sweep_fingers)
    At 4 mA and 240 um, NFmin is 2.30, 1.79, 1.47 and 1.25 dB with fingers of 1, 2, 4 and 8 um,
    because the RF model's gate and substrate resistances scale with the finger count. M1 and M2 use
-   4 um fingers, which keep the core's rows and its shared M2 and M2b diffusion short.
+   the 4 um fingers that the block table of "jewlna architecture" (Blocks) sets. 8 um fingers give
+   0.23 dB less NFmin here, and an earlier run of the whole circuit gave 0.24 dB less Fmin with
+   them (design notes, Finger width), so the wider finger is a choice still open.
 
 .. image:: images/sweep_fingers.png
 
@@ -249,8 +251,9 @@ Lg
 Ls and the mirror ratio
    The Ls model carries 2*pi*f*L/Q of series resistance (1.4 ohm at 1.35 nH and Q 15), which is
    also its DC resistance in simulation. M1's source drop is matched by M3's degeneration (about
-   23 ohm at ratio 20), so a real Ls with a different DC resistance moves the mirror ratio: each
-   ohm of difference moves M1's source by about 4 mV and its current by about 4%. The
+   23 ohm at ratio 20), so a real Ls with a different DC resistance moves the mirror ratio. Worked
+   by hand from gm/Id of 11 S/A at 4 mA, each ohm of difference moves M1's source by about 4 mV and
+   its current by about 4%. No bench sweeps it. The
    function bench's mirror ratio of 20.32 to 20.60 holds for the modelled resistance only.
 
 Largest safe input

@@ -1063,8 +1063,8 @@ def test_sweep_bias_fails_on_bad_input(tmp_path, damage, message):
 
 
 def test_sweep_fingers(tmp_path):
-    write_sweep(tmp_path, "fingers", ["finger_um", "fingers"], [[1.0, 2.0, 4.0, 8.0], [240, 120, 60, 30]],
-                [1.7, 1.5, 1.4, 1.33])
+    write_sweep(tmp_path, "fingers", ["finger_um", "fingers", "id_ma"],
+                [[1.0, 2.0, 4.0, 8.0], [240, 120, 60, 30], [4.0, 4.0, 4.0, 4.0]], [1.7, 1.5, 1.4, 1.33])
     result, figures = run_cli("sweep_fingers", tmp_path)
     assert result.returncode == 0, result.stderr
     for width, fmin in ((1, 1.7), (2, 1.5), (4, 1.4), (8, 1.33)):
@@ -1072,10 +1072,18 @@ def test_sweep_fingers(tmp_path):
 
 
 def test_sweep_fingers_fails_on_a_repeated_width(tmp_path):
-    write_sweep(tmp_path, "fingers", ["finger_um"], [[2.0, 2.0]], [1.5, 1.4])
+    write_sweep(tmp_path, "fingers", ["finger_um", "id_ma"], [[2.0, 2.0], [4.0, 4.0]], [1.5, 1.4])
     result, _ = run_cli("sweep_fingers", tmp_path)
     assert result.returncode == 1
     assert "appears twice" in result.stderr
+
+
+@pytest.mark.parametrize("currents", [[4.0, 3.2], [3.2, 4.0]])
+def test_sweep_fingers_fails_on_a_missed_bias(tmp_path, currents):
+    write_sweep(tmp_path, "fingers", ["finger_um", "id_ma"], [[2.0, 4.0], currents], [1.5, 1.4])
+    result, _ = run_cli("sweep_fingers", tmp_path)
+    assert result.returncode == 1
+    assert "not at 4 mA" in result.stderr
 
 
 # zin and yopt of each cex point: matched, mismatched in size, and the two reactive signs

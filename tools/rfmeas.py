@@ -509,6 +509,8 @@ def gmid_figures(vgs, current, gm, cgg, width_um, densities=GMID_DENSITIES_UA_PE
 # design sweeps
 
 SWEEP_MATCH = 1e-3
+# the finger sweep holds m1 at its drain current in the design
+FINGER_SWEEP_MA = 4.0
 
 
 def sweep_fits(folder, name):
@@ -554,6 +556,11 @@ def finger_sweep(folder):
     width = table.real("finger_um")
     if len(set(width)) != len(width):
         raise MeasureError(f"{table.path}: a finger width appears twice")
+
+    # the deck's bisection only echoes a miss, so a point off its current is refused here
+    current = table.real("id_ma")
+    if np.any(np.abs(current / FINGER_SWEEP_MA - 1) > SWEEP_MATCH):
+        raise MeasureError(f"{table.path}: a point is not at {FINGER_SWEEP_MA:g} mA")
     return {"finger_um": width, "fmin_db": np.array([db10(fit.fmin) for fit in fits])}
 
 
