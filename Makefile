@@ -5,7 +5,12 @@ MAIN := signoff/jewlna.toml
 BENCHES := rf noise function p1db iip3
 BLOCKS := lna_core lna_bias lna_replica lna_tank
 RF_BLOCKS := lna_core lna_tank
+TOP := lna_top
+TOP_SCHEMATICS := ip/lna_top.sp $(BLOCKS:%=ip/%.sp)
 PDK_ROOT ?= /opt/pdk
+comma := ,
+empty :=
+space := $(empty) $(empty)
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
@@ -21,15 +26,15 @@ test:
 gmid:
 	$(SIGNOFF) sim $(MAIN) gmid --corner tt
 
-blocks:
-	$(SIGNOFF) sim $(MAIN) bias tank tank_stress --corner tt
+blocks: gds extracted
+	$(SIGNOFF) sim benches/blocks.toml bias tank tank_stress --corner tt
 
 # the sweeps run at tt only, each in its own folder under build/signoff/datasheet.sim.*
 datasheet:
 	for sweep in sweep_bias sweep_fingers sweep_cex; do \
 	  $(SIGNOFF) sim benches/datasheet.toml $$sweep --corner tt || exit 1; done
 	test -d build/signoff/jewlna.sim.gmid/spec/gmid/tt || $(MAKE) gmid
-	test -d "build/signoff/jewlna.sim.bias+tank+tank_stress/spec/tank/tt" || $(MAKE) blocks
+	test -d "build/signoff/blocks.sim.bias+tank+tank_stress/spec/tank/tt" || $(MAKE) blocks
 	$(PYTHON) tools/datasheet_plots.py
 
 breakdown: gds extracted
@@ -42,10 +47,10 @@ touchstone: gds extracted
 
 images: gds
 	@mkdir -p doc/images
-	for block in $(BLOCKS); do \
+	for block in $(BLOCKS) $(TOP); do \
 	  $(KLAYOUT) -zz -r tools/layout_png.py -rd gds=build/gds/$$block.gds -rd png=doc/images/$$block.png || exit 1; done
 
-gds: $(BLOCKS:%=build/gds/%.gds)
+gds: $(BLOCKS:%=build/gds/%.gds) build/gds/$(TOP).gds
 
 # the kit's pcell library writes fixed-name files into the temp folder, so two builds side by
 # side (the planted faults) can delete each other's; each block gets a temp folder of its own
@@ -55,16 +60,27 @@ build/gds/%.gds: layout/%.py ip/%.sp
 
 build/gds/lna_bias.gds build/gds/lna_replica.gds: layout/draw.py
 
+# the assembly reads the blocks' GDS
+build/gds/$(TOP).gds: $(BLOCKS:%=build/gds/%.gds)
+
 rules: gds
 	@ls build/gds/*.gds >/dev/null 2>&1 || { echo "rules: no GDS file in build/gds" >&2; exit 1; }
 	$(PYTHON) tools/rules.py build/gds/*.gds
 
 # the rf blocks are simulated with their fingers joined again, see tools/extracted.py
-extracted: $(RF_BLOCKS:%=build/extracted/jewlna/%.spice)
+extracted: $(RF_BLOCKS:%=build/extracted/jewlna/%.spice) build/extracted/jewlna/$(TOP).spice
 
 build/extracted/jewlna/%.spice: build/gds/%.gds ip/%.sp tools/extracted.py
 	$(SIGNOFF) extract layout/extract.toml $*
 	$(PYTHON) tools/extracted.py $* ip/$*.sp build/extracted/$*.spice $@
+
+# the assembly is extracted flat: Magic matches it without the ESD diodes, which it can't
+# extract, and the rf blocks' fingers are joined and the diodes written back afterwards
+build/extracted/jewlna/$(TOP).spice: build/gds/$(TOP).gds $(TOP_SCHEMATICS) tools/extracted.py
+	$(PYTHON) tools/extracted.py --bare ip/$(TOP).sp build/schematic/$(TOP).sp
+	$(SIGNOFF) extract layout/extract.toml $(TOP)
+	$(PYTHON) tools/extracted.py $(TOP) $(subst $(space),$(comma),$(TOP_SCHEMATICS)) build/extracted/$(TOP).spice $@ \
+	  --rebuild xcore,xtank
 
 signoff: gds extracted
 	@set -e; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \

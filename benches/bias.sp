@@ -15,21 +15,23 @@ vgendd vdd_gen 0 {vdd}
 * input network as at the top level
 rsource pad_source 0 50
 xlg pad_source pad coil l=6.4n q=40 f=2.45g
+* the pad's extracted wiring in the assembly; its diodes are left out of this bias bench
 cpad pad 0 100f
 
 * amplifier
 xcore pad gate src vcas out vdd 0 lna_core
-xls src 0 coil l=1.35n q=15 f=2.45g
+xls src 0 coil l=1.4n q=15 f=2.45g
 xlt out vdd coil l=3n q=12 f=2.45g
 xbias ibias en enb gate_feed vcas vdd_bias 0 lna_bias
 xreplica enb vcas vdd_rep 0 lna_replica
 
-* wires between blocks, estimated
+* wires between blocks: capacitance from the extraction of the assembly, over that of the
+* blocks alone; the gate riser's resistance is not extracted and stays at its 1 ohm estimate
 rw_gate gate_feed gate 1
-cw_gate gate 0 10f
-cw_vcas vcas 0 15f
-cw_enb enb 0 5f
-cw_out out 0 40f
+cw_gate gate 0 3f
+cw_vcas vcas 0 11f
+cw_enb enb 0 21f
+cw_out out 0 7f
 
 * bias generator of the radio
 xgen pin_source vdd_gen 0 bias_source

@@ -44,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 .include code_loop.sp
 
-save v(src) v(mg) v(xdut.xfront.xtop.xcore.x) v(xdut.xfront.xtop.xcore.xb) v(xdut.xfront.xtop.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xfront.xls.l1#branch
+save v(src) v(mg) v(xdut.xfront.xtop.xcore_x) v(xdut.xfront.xtop.xcore_xb) v(xdut.xfront.xtop.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xfront.xls.l1#branch
 tran 5p $&tstop 0 5p
 
 * bias and supply before the tone, off state before enable
@@ -58,9 +58,9 @@ let ipin = i(vpin)
 meas tran i_m1 avg ils from=$&t_on_from to=$&t_on_to
 meas tran i_pin avg ipin from=$&t_on_from to=$&t_on_to
 meas tran i_vdd avg isupply from=$&t_on_from to=$&t_on_to
-meas tran vx_v avg v(xdut.xfront.xtop.xcore.x) from=$&t_on_from to=$&t_on_to
+meas tran vx_v avg v(xdut.xfront.xtop.xcore_x) from=$&t_on_from to=$&t_on_to
 meas tran vcas_v avg v(xdut.xfront.xtop.vcas) from=$&t_on_from to=$&t_on_to
-meas tran vxb_v avg v(xdut.xfront.xtop.xcore.xb) from=$&t_on_from to=$&t_on_to
+meas tran vxb_v avg v(xdut.xfront.xtop.xcore_xb) from=$&t_on_from to=$&t_on_to
 meas tran pin_v avg v(ibias) from=$&t_on_from to=$&t_on_to
 meas tran i_off_vdd avg isupply from=$&t_off_from to=$&t_off_to
 meas tran i_off_pin avg ipin from=$&t_off_from to=$&t_off_to

@@ -58,41 +58,41 @@ while step_dbm < -7
   set step_file = p1db_step{$&step_n}.dat
   wrdata $step_file v(src) v(mg)
   * gate against every terminal and drain against source; junctions are rated higher
-  let core_m1_ds = v(xdut.xfront.xtop.xcore.x) - v(xdut.xfront.src)
-  let core_m1_gd = v(xdut.xfront.xtop.gate) - v(xdut.xfront.xtop.xcore.x)
+  let core_m1_ds = v(xdut.xfront.xtop.xcore_x) - v(xdut.xfront.src)
+  let core_m1_gd = v(xdut.xfront.xtop.gate) - v(xdut.xfront.xtop.xcore_x)
   let core_m1_gs = v(xdut.xfront.xtop.gate) - v(xdut.xfront.src)
   let core_m1_gb = v(xdut.xfront.xtop.gate)
-  let core_m2_ds = v(xdut.xfront.xtop.xcore.xb) - v(xdut.xfront.xtop.xcore.x)
-  let core_m2_gd = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore.xb)
-  let core_m2_gs = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore.x)
+  let core_m2_ds = v(xdut.xfront.xtop.xcore_xb) - v(xdut.xfront.xtop.xcore_x)
+  let core_m2_gd = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore_xb)
+  let core_m2_gs = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore_x)
   let core_m2_gb = v(xdut.xfront.xtop.vcas)
-  let core_m2b_ds = v(out) - v(xdut.xfront.xtop.xcore.xb)
+  let core_m2b_ds = v(out) - v(xdut.xfront.xtop.xcore_xb)
   let core_m2b_gd = v(vdd) - v(out)
-  let core_m2b_gs = v(vdd) - v(xdut.xfront.xtop.xcore.xb)
+  let core_m2b_gs = v(vdd) - v(xdut.xfront.xtop.xcore_xb)
   let core_m2b_gb = v(vdd)
-  let bank_sw0_ds = v(xdut.xfront.xtop.xtank.bottom0)
-  let bank_sw0_gd = v(tune0) - v(xdut.xfront.xtop.xtank.bottom0)
+  let bank_sw0_ds = v(xdut.xfront.xtop.xtank_bottom0)
+  let bank_sw0_gd = v(tune0) - v(xdut.xfront.xtop.xtank_bottom0)
   let bank_sw0_gs = v(tune0)
   let bank_sw0_gb = v(tune0)
-  let bank_hold0_ds = v(xdut.xfront.xtop.xtank.hold0) - v(xdut.xfront.xtop.xtank.mid)
-  let bank_hold0_gd = v(tune0) - v(xdut.xfront.xtop.xtank.hold0)
-  let bank_hold0_gs = v(tune0) - v(xdut.xfront.xtop.xtank.mid)
+  let bank_hold0_ds = v(xdut.xfront.xtop.xtank_hold0) - v(xdut.xfront.xtop.xtank_mid)
+  let bank_hold0_gd = v(tune0) - v(xdut.xfront.xtop.xtank_hold0)
+  let bank_hold0_gs = v(tune0) - v(xdut.xfront.xtop.xtank_mid)
   let bank_hold0_gb = v(tune0) - v(vdd)
-  let bank_sw1_ds = v(xdut.xfront.xtop.xtank.bottom1)
-  let bank_sw1_gd = v(tune1) - v(xdut.xfront.xtop.xtank.bottom1)
+  let bank_sw1_ds = v(xdut.xfront.xtop.xtank_bottom1)
+  let bank_sw1_gd = v(tune1) - v(xdut.xfront.xtop.xtank_bottom1)
   let bank_sw1_gs = v(tune1)
   let bank_sw1_gb = v(tune1)
-  let bank_hold1_ds = v(xdut.xfront.xtop.xtank.hold1) - v(xdut.xfront.xtop.xtank.mid)
-  let bank_hold1_gd = v(tune1) - v(xdut.xfront.xtop.xtank.hold1)
-  let bank_hold1_gs = v(tune1) - v(xdut.xfront.xtop.xtank.mid)
+  let bank_hold1_ds = v(xdut.xfront.xtop.xtank_hold1) - v(xdut.xfront.xtop.xtank_mid)
+  let bank_hold1_gd = v(tune1) - v(xdut.xfront.xtop.xtank_hold1)
+  let bank_hold1_gs = v(tune1) - v(xdut.xfront.xtop.xtank_mid)
   let bank_hold1_gb = v(tune1) - v(vdd)
-  let bank_sw2_ds = v(xdut.xfront.xtop.xtank.bottom2)
-  let bank_sw2_gd = v(tune2) - v(xdut.xfront.xtop.xtank.bottom2)
+  let bank_sw2_ds = v(xdut.xfront.xtop.xtank_bottom2)
+  let bank_sw2_gd = v(tune2) - v(xdut.xfront.xtop.xtank_bottom2)
   let bank_sw2_gs = v(tune2)
   let bank_sw2_gb = v(tune2)
-  let bank_hold2_ds = v(xdut.xfront.xtop.xtank.hold2) - v(xdut.xfront.xtop.xtank.mid)
-  let bank_hold2_gd = v(tune2) - v(xdut.xfront.xtop.xtank.hold2)
-  let bank_hold2_gs = v(tune2) - v(xdut.xfront.xtop.xtank.mid)
+  let bank_hold2_ds = v(xdut.xfront.xtop.xtank_hold2) - v(xdut.xfront.xtop.xtank_mid)
+  let bank_hold2_gd = v(tune2) - v(xdut.xfront.xtop.xtank_hold2)
+  let bank_hold2_gs = v(tune2) - v(xdut.xfront.xtop.xtank_mid)
   let bank_hold2_gb = v(tune2) - v(vdd)
   set stress_file = stress_step{$&step_n}.dat
   wrdata $stress_file core_m1_ds core_m1_gd core_m1_gs core_m1_gb core_m2_ds core_m2_gd core_m2_gs core_m2_gb core_m2b_ds core_m2b_gd core_m2b_gs core_m2b_gb bank_sw0_ds bank_sw0_gd bank_sw0_gs bank_sw0_gb bank_hold0_ds bank_hold0_gd bank_hold0_gs bank_hold0_gb bank_sw1_ds bank_sw1_gd bank_sw1_gs bank_sw1_gb bank_hold1_ds bank_hold1_gd bank_hold1_gs bank_hold1_gb bank_sw2_ds bank_sw2_gd bank_sw2_gs bank_sw2_gb bank_hold2_ds bank_hold2_gd bank_hold2_gs bank_hold2_gb

@@ -42,7 +42,6 @@ set wr_vecnames
 .include code_loop.sp
 ac lin 81 2.40e9 2.48e9
 wrdata ac.dat v(src) v(rf) v(mg)
-let op_vx = v(xdut.xfront.xtop.xcore.x)
 alter vsrc ac = 0
 alter vport1 ac = 1
 ac dec 40 0.1e9 10e9

@@ -1,10 +1,14 @@
-sweep_cex: Ls and Lg for a 50 ohm input at 2.45 GHz through the 100 fF pad, and the NF and Gamma error that result, against Cex, with m1's drain on an ideal low-impedance node at 0.3 V
+sweep_cex: Ls and Lg for a 50 ohm input at 2.45 GHz through the drawn pad, and the NF and Gamma error that result, against Cex, with m1's drain on an ideal low-impedance node at 0.3 V
 
-* one copy of the input network for each Cex, from none to twice the drawn 13.5 um square,
+* one copy of the input network for each Cex, from none to twice the drawn 12.45 um square,
 * named by Cex in percent of the drawn one. m1, cex and cin are those of lna_core, and lg, the
-* pad and ls those of the top level. m1's drain current is read through a ccvs, so neither the
-* cascode nor the tank loads it, and the gate is fed through a noiseless 10 Mohm.
+* pad and ls those of the top level: the pad is its extracted wiring to ground (100 fF, pad
+* to vss and vdd in the assembly's extraction) and its 2 kV diode pair. m1's drain current is
+* read through a ccvs, so neither the cascode nor the tank loads it, and the gate is fed
+* through a noiseless 10 Mohm.
 .include ../ip/coil.sp
+
+vsupply vdd 0 dc 1.2
 
 vsrc0 e0 0 dc 0 ac 1
 rsrc0 e0 s1_0 50 noisy=0
@@ -13,6 +17,8 @@ csrc0 s2_0 rf0 1
 rdc0 rf0 0 1g noisy=0
 xlg0 rf0 pad0 coil l=6.4n q=40 f=2.45g
 cpad0 pad0 0 100f
+xdvdd0 vdd pad0 0 diodevdd_2kv
+xdvss0 vdd pad0 0 diodevss_2kv
 xcin0 pad0 gate0 cap_cmim w=49u l=49u
 xm1_0 drain0 gate0 source0 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 xls0 source0 0 coil l=1.35n q=15 f=2.45g
@@ -28,8 +34,10 @@ csrc50 s2_50 rf50 1
 rdc50 rf50 0 1g noisy=0
 xlg50 rf50 pad50 coil l=6.4n q=40 f=2.45g
 cpad50 pad50 0 100f
+xdvdd50 vdd pad50 0 diodevdd_2kv
+xdvss50 vdd pad50 0 diodevss_2kv
 xcin50 pad50 gate50 cap_cmim w=49u l=49u
-xcex50 gate50 source50 cap_cmim w=9.546u l=9.546u
+xcex50 gate50 source50 cap_cmim w=8.803u l=8.803u
 xm1_50 drain50 gate50 source50 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 xls50 source50 0 coil l=1.35n q=15 f=2.45g
 rfeed50 gate50 vfeed50 10meg noisy=0
@@ -44,8 +52,10 @@ csrc100 s2_100 rf100 1
 rdc100 rf100 0 1g noisy=0
 xlg100 rf100 pad100 coil l=6.4n q=40 f=2.45g
 cpad100 pad100 0 100f
+xdvdd100 vdd pad100 0 diodevdd_2kv
+xdvss100 vdd pad100 0 diodevss_2kv
 xcin100 pad100 gate100 cap_cmim w=49u l=49u
-xcex100 gate100 source100 cap_cmim w=13.500u l=13.500u
+xcex100 gate100 source100 cap_cmim w=12.450u l=12.450u
 xm1_100 drain100 gate100 source100 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 xls100 source100 0 coil l=1.35n q=15 f=2.45g
 rfeed100 gate100 vfeed100 10meg noisy=0
@@ -60,8 +70,10 @@ csrc150 s2_150 rf150 1
 rdc150 rf150 0 1g noisy=0
 xlg150 rf150 pad150 coil l=6.4n q=40 f=2.45g
 cpad150 pad150 0 100f
+xdvdd150 vdd pad150 0 diodevdd_2kv
+xdvss150 vdd pad150 0 diodevss_2kv
 xcin150 pad150 gate150 cap_cmim w=49u l=49u
-xcex150 gate150 source150 cap_cmim w=16.534u l=16.534u
+xcex150 gate150 source150 cap_cmim w=15.248u l=15.248u
 xm1_150 drain150 gate150 source150 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 xls150 source150 0 coil l=1.35n q=15 f=2.45g
 rfeed150 gate150 vfeed150 10meg noisy=0
@@ -76,8 +88,10 @@ csrc200 s2_200 rf200 1
 rdc200 rf200 0 1g noisy=0
 xlg200 rf200 pad200 coil l=6.4n q=40 f=2.45g
 cpad200 pad200 0 100f
+xdvdd200 vdd pad200 0 diodevdd_2kv
+xdvss200 vdd pad200 0 diodevss_2kv
 xcin200 pad200 gate200 cap_cmim w=49u l=49u
-xcex200 gate200 source200 cap_cmim w=19.092u l=19.092u
+xcex200 gate200 source200 cap_cmim w=17.607u l=17.607u
 xm1_200 drain200 gate200 source200 0 sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 xls200 source200 0 coil l=1.35n q=15 f=2.45g
 rfeed200 gate200 vfeed200 10meg noisy=0

@@ -15,8 +15,8 @@ iin vdd out dc 0 ac 1
 ccore out 0 0.41p
 rcore out vdd 1.64k
 
-* top-level wire on out, estimated
-cwire out 0 40f
+* wire on out in the assembly: its extraction over those of the core and the tank alone
+cwire out 0 7f
 
 xlt out vdd coil l=3n q=12 f=2.45g
 xtank out tune0 tune1 tune2 enable_b vdd 0 lna_tank

@@ -18,7 +18,7 @@ loaded by the gate of the following mixer transconductor.
 
     rf ──Lg──┬── pad ──Cin──┬── gate ──┤M1├── src ──Ls── vss
              │              │     └──Cex──────┘
-           Cpad        Rg (lna_bias)        ┤M2├── vcas (lna_replica)
+        ESD, pad       Rg (lna_bias)        ┤M2├── vcas (lna_replica)
              │              │                 │
             vss     M3 mirror, enable        ┤M2b├── vdd
                                               │
@@ -27,8 +27,17 @@ loaded by the gate of the following mixer transconductor.
                                                    └── mixer gate
 
 The circuit is four hand-written SPICE blocks under ``ip/`` (cascode core, mirror bias, replica
-stack and tank), each drawn by its own klayout.db script under ``layout/``. Lg, Ls and the tank coil
-are lumped models. The real-number model is ``model/jewlna_model.sv``.
+stack and tank), each drawn by its own klayout.db script under ``layout/``, and the assembly
+(``ip/lna_top.sp``, ``layout/lna_top.py``) that joins them with the RF pad, its 2 kV diode pair and
+the supply and ground straps. Lg, Ls and the tank coil are lumped models outside the assembly. The
+real-number model is ``model/jewlna_model.sv``.
+
+.. image:: images/lna_top.png
+
+The assembly is 69,326 um2 (DRC and LVS clean in ``signoff run signoff/lna_top.toml``). The pad is
+the kit's 80 um bondpad on topmetal2 over topmetal1, centred above the core's input capacitor, with
+the kit's diodevdd_2kv and diodevss_2kv on its left. The bias and replica blocks sit mirrored below
+the core, and the tank to its right.
 
 Ports
 -----
@@ -69,8 +78,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run signoff/jewlna.toml`` (values.csv of that run), on the
-four drawn blocks from their extraction with the wires between blocks and the 100 fF pad still
-estimated, unless the source column says model. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
+extracted assembly (the four blocks, the wires between them, the pad's plate and its diodes) with
+the coils lumped, unless the source column says model. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
 105 C, wcs passives), ff_cold (1.32 V, -40 C, bcs passives) and ss_cold (1.08 V, -40 C, wcs
 passives). Minimum and maximum are over those corners, and typical is tt.
 
@@ -86,16 +95,16 @@ passives). Minimum and maximum are over those corners, and typical is tt.
      - Source
      - Limit
    * - NF from 50 ohm at 290 K, 2.40 to 2.48 GHz (noise)
-     - 2.18
+     - 2.17
      - 2.73 to 2.82
-     - 3.61
+     - 3.62
      - dB
      - extracted
      - 4.0 (stretch 3.0 at tt)
    * - S11, 2.40 to 2.48 GHz (rf)
-     - -16.4
-     - -14.2
-     - -13.3
+     - -14.8
+     - -14.2 to -13.1
+     - -12.6
      - dB
      - extracted
      - -8
@@ -107,92 +116,92 @@ passives). Minimum and maximum are over those corners, and typical is tt.
      - extracted
      - 12
    * - abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise)
-     - 0.044
-     - 0.060
-     - 0.084
+     - 0.074
+     - 0.091
+     - 0.115
      -
      - extracted
      - 0.25
    * - least Rollett K, 0.1 to 10 GHz (rf)
-     - 6.19
-     - 7.81
+     - 6.15
+     - 7.70
      -
      -
      - extracted
      - above 1
    * - largest abs(Delta), 0.1 to 10 GHz (rf)
      -
-     - 0.901
-     - 0.912
+     - 0.906
+     - 0.917
      -
      - extracted
      - below 1
    * - supply power with the bias current (function)
      -
-     - 5.12
+     - 5.11
      -
      - mW
      - extracted
      - 10.4
    * - input P1dB, single tone (p1db)
      -
-     - -20.3
+     - -20.4
      -
      - dBm
      - extracted
      - -25
    * - IIP3, tones at 2.44 and 2.45 GHz (iip3)
      -
-     - -5.5
+     - -5.4
      -
      - dBm
      - extracted
      - -12 (stretch)
    * - enable to settled bias (function)
-     - 38
-     - 44
-     - 90
+     - 36
+     - 43
+     - 88
      - ns
      - extracted
      - 1000
    * - current with enable low (function)
      -
      - 0.004
-     - 0.011
+     - 0.012
      - uA
      - extracted
      - 1
    * - model gain at 2.45 GHz (model)
      - 24.97
-     - 26.17
-     - 27.06
+     - 26.16
+     - 27.13
      - dB
      - model
      - 12
    * - model gain minus transistor gain (model)
      - -0.014
-     - -0.010
-     - -0.008
+     - -0.011
+     - -0.009
      - dB
      - model
      - -0.5 to 0.5
    * - model input P1dB (model)
-     - -21.6
-     - -20.3
-     - -19.2
+     - -21.7
+     - -20.5
+     - -19.5
      - dBm
      - model
      - printed
 
 The schematic figures and the crossings outside the four corners are in the README and in
-``doc/crossings.rst``. At 1.32 V and input P1dB no device sees more than 1.40 V (ff_cold).
+``doc/crossings.rst``. At 1.32 V and input P1dB no device sees more than 1.39 V (ff_cold).
 
 Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``) from the run folders of
-the last ``signoff run`` and of the sweeps in ``benches/datasheet.toml``, all at the extracted
-blocks.
+the last ``signoff run`` (the extracted assembly), of the sweeps in ``benches/datasheet.toml`` and of
+the block benches in ``benches/blocks.toml``.
 
 .. image:: images/nf.png
 .. image:: images/s11_gain.png
@@ -201,9 +210,9 @@ blocks.
 .. image:: images/tank.png
 .. image:: images/gmid.png
 
-The tank picture holds the tt run of the tank bench alone, which is the only corner run of that
-bench. The drawn assembly is not yet drawn, so the layout pictures are those of the four blocks in
-the README.
+The tank picture holds the tt run of the tank bench alone (the extracted tank with a stand-in for
+the core), which is the only corner run of that bench. The picture of the assembly is under
+Design, and those of the four blocks are in the README.
 
 Changes from the source design
 ------------------------------
@@ -230,11 +239,15 @@ Finger split (sweep_fingers)
 .. image:: images/sweep_fingers.png
 
 Ls against Cex (sweep_cex)
-   With M1's drain on an ideal node, each Cex from none to twice the drawn 275 fF gets the Ls and Lg
-   that give a 50 ohm input at 2.45 GHz through the pad. Without Cex, Ls is 0.53 nH and the Gamma
-   error 0.49. At the drawn Cex, Ls is 1.04 nH and both NF (1.76 dB) and the Gamma error (0.039)
-   are least. This process's fT makes wT*Ls reach 50 ohm with a small Ls, so Cex is what brings
-   Gamma_opt onto conj(Gamma_in). The drawn Ls and Lg (1.35 and 6.4 nH) differ from the sweep's
+   With M1's drain on an ideal node, each Cex from none to twice the drawn 235 fF gets the Ls and Lg
+   that give a 50 ohm input at 2.45 GHz through the drawn pad (its extracted 100 fF and its diode
+   pair). Without Cex, Ls is 1.15 nH, NF 2.02 dB and the Gamma error 0.37. At the drawn Cex, Ls is
+   1.45 nH, NF 1.80 dB and the Gamma error 0.099, the least of the sweep; half the drawn Cex gives
+   the least NF (1.75 dB) at a Gamma error of 0.139. This process's fT makes wT*Ls reach 50 ohm with
+   a small Ls, so Cex is what brings Gamma_opt onto conj(Gamma_in). The drawn Cex is 85% of the
+   area that suited the 100 fF pad of the plan: on the whole extracted circuit it gave 0.1 dB less NF
+   at ss_hot than the earlier size, with the Gamma error inside its 0.12 budget (design notes,
+   Re-centring on the assembly). The drawn Ls and Lg (1.4 and 6.4 nH) differ from the sweep's
    because the sweep leaves out the cascode, Rg and the wires.
 
 .. image:: images/sweep_cex.png
@@ -245,19 +258,19 @@ Application notes
 Lg
    Lg is 6.4 nH of Q 40, more than a bond wire alone gives (about 1 nH/mm). It stands for the bond
    wire, the package lead and a series inductor on the board, whose sum must be 6.4 nH at the rf
-   reference plane. Lg and Ls are re-centred on the extraction, so a board that moves them moves
-   S11 and the Gamma error first.
+   reference plane. Lg and Ls are re-centred on the extracted assembly, so a board that moves them
+   moves S11 and the Gamma error first.
 
 Ls and the mirror ratio
-   The Ls model carries 2*pi*f*L/Q of series resistance (1.4 ohm at 1.35 nH and Q 15), which is
+   The Ls model carries 2*pi*f*L/Q of series resistance (1.44 ohm at 1.4 nH and Q 15), which is
    also its DC resistance in simulation. M1's source drop is matched by M3's degeneration (about
    23 ohm at ratio 20), so a real Ls with a different DC resistance moves the mirror ratio. Worked
    by hand from gm/Id of 11 S/A at 4 mA, each ohm of difference moves M1's source by about 4 mV and
    its current by about 4%. No bench sweeps it. The
-   function bench's mirror ratio of 20.32 to 20.60 holds for the modelled resistance only.
+   function bench's mirror ratio of 20.27 to 20.54 holds for the modelled resistance only.
 
 Largest safe input
-   At 1.32 V the largest device voltage is 1.40 V at input P1dB and reaches 1.60 V at -10 dBm
+   At 1.32 V the largest device voltage is 1.39 V at input P1dB and reaches 1.59 V at -10 dBm
    (ss_cold, bank_stress), above the 1.5 V rating. Inputs above P1dB (about -20 dBm) are not safe
    for long. The bypass gain step of later work serves strong blockers.
 
@@ -273,4 +286,4 @@ Tank code
 
 Two-port for system simulation
    ``make touchstone`` writes ``build/jewlna_tt.s2p``, the two-port from rf to out with the noise
-   parameters of the noise bench at tt, from the extracted blocks.
+   parameters of the noise bench at tt, from the extracted assembly.

@@ -64,16 +64,17 @@ First review
      - serious
      - M1's width comes from the kit's gm/Id curve at L = 0.13 um, together with Ct and the bias pin's
        compliance.
-     - gmid bench (``make gmid``) and the operating point printed by the function bench. The
-       datasheet curve is later work.
+     - gmid bench (``make gmid``), the operating point printed by the function bench, and the
+       datasheet's curve of the finger's gm/Id and fT against current density.
    * - R7
      - A configuration of kind models runs no DRC, LVS or PEX, so no drawn layout is ever checked.
      - serious
      - Each drawn block gets a configuration of kind analog, and the assembly is drawn last and
        replaces the blocks as the listed cell.
-     - ``signoff run`` on the four analog configurations (lna_core, lna_bias, lna_replica,
-       lna_tank), and the planted layout fault core_gate_via, which must fail the core's LVS. The
-       assembly is later work and stands in the pending list.
+     - ``signoff run`` on the five analog configurations (lna_core, lna_bias, lna_replica,
+       lna_tank and the assembly lna_top), and the planted layout faults core_gate_via and
+       top_gate_riser, which must fail the core's and the assembly's LVS. The assembly is the one
+       listed cell of ``signoff/jewlna.toml``.
    * - m1
      - With enable low, an ideal 200 uA source has nowhere to go, and bank pull-ups still draw current.
      - minor
@@ -101,8 +102,8 @@ First review
      - minor
      - The values come from the two-port with Cgd, the pad and Cin, and Lg and Ls are re-centred on
        the extracted netlist.
-     - s11 row on the extracted blocks; Lg and Ls were re-centred on the extraction, as the design
-       notes record.
+     - s11 row on the extracted assembly; Lg and Ls were re-centred on the extracted blocks and
+       again on the extracted assembly, as the design notes record.
 
 Second review
 -------------

@@ -2,9 +2,10 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit and its benches were built, with its cause and the
-fix that went in. Figures of the first cut are from the schematic with estimated wire loads. Since
-the four blocks were drawn, figures are from their extraction with the wires between blocks still
-estimated, unless an entry says otherwise.
+fix that went in. Figures of the first cut are from the schematic with estimated wire loads. From
+the drawing of the four blocks to the drawing of the assembly, figures are from the blocks'
+extraction with the wires between blocks and the pad still estimated; the entries under Assembly
+are from the extracted assembly. Each entry says which, where it differs from its section.
 
 Sizing
 ------
@@ -257,6 +258,140 @@ Rule script missed two wide lines side by side
    its wide part, in which each wide line shields itself, so two wide lines 0.55 um apart reported
    no space at all. It now runs a one-layer space check and keeps the pairs that touch a wide
    line, and a test draws two wide Metal2 lines.
+
+Assembly
+--------
+
+The pad is half again its estimate
+   The plan held the pad at 100 fF. The drawn pad (the kit's 80 um bondpad on topmetal2 over
+   topmetal1), its topmetal1 straps and the metal of the two diode cells extract at 100 fF to vss
+   and vdd (extraction of lna_top), and the 2 kV diode pair adds its junctions: from the kit's
+   model, worked by hand, about 30 fF for the diode to vss at 0 V and about 21 fF for the diode to
+   vdd at 1.2 V of reverse bias. The pad is therefore about 150 fF. With Lg and Ls as centred on
+   the blocks (6.4 and 1.35 nH), the assembly read 3.77 dB of NF at ss_hot against 3.61 dB with
+   the estimates, and Zopt's real part fell from 41 to 37 ohm at tt (noise bench on the extracted
+   assembly). The series resistance of the diodes (8 ohm over about 20 fF) adds no noise worth
+   counting at 2.45 GHz. Fix: Lg, Ls and Cex re-centred on the assembly (next entry).
+
+Re-centring on the assembly
+   ``tools/center_input.py --drawn`` at tt and at ss_hot ran into the S11 penalty of its cost
+   (S11 under -14 dB), which costs NF at every corner. The plan's budget on the extraction is
+   -10 dB, so ``tools/center_input.py --grid`` ran Ls of 1.30, 1.40 and 1.50 nH against Lg of 5.8,
+   6.1 and 6.4 nH at tt, ss_hot and ff_cold (noise and rf benches on the extracted assembly):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ls, Lg (nH)
+        - NF at ss_hot
+        - NF at tt
+        - worst S11
+      * - 1.35, 6.4 (as centred on the blocks)
+        - 3.77 dB
+        - 2.90 dB
+        - -11.7 dB, ss_hot
+      * - 1.30, 5.8
+        - 3.70 dB
+        - 2.88 dB
+        - -11.0 dB, ff_cold
+      * - 1.30, 6.1
+        - 3.71 dB
+        - 2.88 dB
+        - -11.9 dB, ss_hot
+      * - 1.40, 6.1
+        - 3.74 dB
+        - 2.90 dB
+        - -12.2 dB, ff_cold
+      * - 1.50, 6.4
+        - 3.81 dB
+        - 2.94 dB
+        - -12.9 dB, ss_hot
+
+   Ls = 1.30 nH and Lg = 6.1 nH gave the least NF at ss_hot but 0.01 dB, 3.71 dB (``signoff run``
+   on the assembly), 0.01 dB over the plan's 3.7 dB budget. The sweep of Cex on its own input network
+   (sweep_cex) then put the least NF below the drawn Cex with the larger pad, so the core was
+   redrawn with Cex at 50%, 75% and 85% of its area and the grid run again on each extraction
+   (``tools/center_input.py --grid`` in a copy of the project):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cex area, Ls, Lg
+        - NF at ss_hot
+        - NF at tt
+        - Gamma error, worst of tt, ss_hot and ff_cold
+        - worst S11
+      * - 100%, 1.30 nH, 6.1 nH
+        - 3.71 dB
+        - 2.88 dB
+        - 0.093
+        - -11.9 dB
+      * - 85%, 1.30 nH, 6.1 nH
+        - 3.58 dB
+        - 2.80 dB
+        - 0.129
+        - -11.4 dB
+      * - 85%, 1.40 nH, 6.4 nH
+        - 3.62 dB
+        - 2.82 dB
+        - 0.115
+        - -12.6 dB
+      * - 75%, 1.40 nH, 6.4 nH
+        - 3.54 dB
+        - 2.78 dB
+        - 0.141
+        - -12.05 dB
+      * - 50%, 1.30 nH, 6.7 nH
+        - 3.37 dB
+        - 2.69 dB
+        - 0.212 (tt and ss_hot only)
+        - -12.0 dB (tt and ss_hot)
+
+   The smaller Cex lowers the NF and moves Gamma_opt off conj(Gamma_in), and the plan's budget on
+   the Gamma error is 0.12. Cex at 85% (12.45 um square), Ls = 1.4 nH and Lg = 6.4 nH went in: NF
+   3.62 dB at ss_hot, 0.08 dB inside the 3.7 dB budget, with the Gamma error at 0.115 and S11 at
+   -12.6 dB or better (``signoff run signoff/jewlna.toml`` on the extracted assembly).
+
+The tank's fixed capacitor on the assembly
+   With the estimated 40 fF on out gone, the drawn wiring on out left every corner one code
+   higher: 4 at tt, 2 at ss_hot and ss_cold, 7 at ff_cold, which left no code of margin at the top
+   (rf bench, extracted assembly). The fixed capacitor went from 480 to 520 fF (18.6 um square),
+   and the codes are 3, 1, 6 and 1 again, and 5, 1 and 6 at the three crossings.
+
+Output wire coupled back to the pad
+   The first route took out up on topmetal1 6 um from the core's input plate, which is the pad net,
+   and the extraction gave 0.81 fF from out to the pad, against 0.03 fF inside the core alone. The
+   route now climbs at topmetal1's minimum width 9.6 um from the plate, and the coupling is
+   0.03 fF again.
+
+Magic does not extract the ESD diodes
+   ``signoff extract`` refuses a schematic that holds the kit's diodevdd_2kv and diodevss_2kv,
+   since Magic cannot extract them, and the sign-off then matches the assembly with the kit's
+   KLayout deck. The simulated netlist is the project's: ``tools/extracted.py --bare`` writes the
+   schematic without the diodes for Magic's match, and the extraction's netlist gets the diodes
+   back on their nets. The kit's bondpad is not a device of its LVS deck, so the schematic has no
+   pad instance, and the pad's plate comes in as extracted wiring.
+
+A bias finger with the core's rfmode
+   The flat extraction gave the bias block's cascode fingers (gate on vcas) rfmode = 1, which
+   belongs to the core's M2 on the same gate net. Those fingers keep Magic's per-finger devices,
+   and with the RF model each one made every transient stop at its first step ("timestep too
+   small" at ibias), while the operating point agreed with the blocks' run to 5 mV. A finger that
+   is not joined now takes its rfmode from its schematic device, and a test holds it.
+
+An assembly drawn at fixed coordinates
+   The first assembly script placed its vias at the blocks' port coordinates as numbers. The
+   m1_decade fault shortens the core's rows and the cex_decimal fault widens its capacitor row, so
+   both planted faults built an assembly with opens and shorts, and the fault runs ended in a
+   failed build, which is no catch. The script now reads each port from the block's GDS, as the
+   shape under its label, places the tank and the pad from the core's size, takes vcas through a
+   channel track rather than one straight riser, and brings the diodes' supply lines down left of
+   the core. Both faults now build. On the design itself the rewrite moved the replica and the tank
+   by 0.01 and 0.03 um and added a vss bus along the channel; DRC and LVS pass.
+
+Pad to active spacing
+   The diodes first stood 8 um from the pad, and the kit's deck flags Pad.d1R (11.2 um from a pad
+   to active). They now stand 11.9 um from it.
 
 Benches and measurements
 ------------------------

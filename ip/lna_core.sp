@@ -14,8 +14,9 @@ xm2 xb vcas x vss sg13_lv_nmos w=480u l=0.13u ng=120 rfmode=1
 * stay 0.1 V above saturation. m2's finger count, so that the two share diffusion.
 xm2b out vdd xb vss sg13_lv_nmos w=480u l=0.25u ng=120 rfmode=1
 
-* cex sets ct = cgs + cex for Re(Zopt) at the gate that the pad network maps to 50 ohm
-xcex gate src cap_cmim w=13.5u l=13.5u
+* cex sets ct = cgs + cex for Re(Zopt) at the gate that the pad network maps to 50 ohm; 85% of
+* the area that suited a 100 fF pad, since the drawn pad with its diodes is about 150 fF
+xcex gate src cap_cmim w=12.45u l=12.45u
 
 * cin at 5 ct (ct about 0.72 pF), so it moves the input resonance by under 20%
 xcin pad gate cap_cmim w=49u l=49u

@@ -948,7 +948,7 @@ def write_raw(path, vectors):
 def breakdown_case(first="m2", second="m2b"):
     """Output noise with a gain of 2 from the source: m1 half of F - 1, then 0.3, 0.1 and 0.1."""
     reference = 4 * rfmeas.BOLTZMANN * rfmeas.T0 * 50.0 * 4.0
-    parts = {"xdut.xfront.xtop.xcore.xm1": 0.5, f"xdut.xfront.xtop.xcore.x{first}": 0.3, f"xdut.xfront.xtop.xcore.x{second}": 0.1, "xdut.xfront.xlg": 0.1}
+    parts = {"xdut.xfront.xtop.xcore_xm1": 0.5, f"xdut.xfront.xtop.xcore_x{first}": 0.3, f"xdut.xfront.xtop.xcore_x{second}": 0.1, "xdut.xfront.xlg": 0.1}
     vectors = {"inoise_spectrum": math.sqrt(reference) / 2.0}
     for element, share in parts.items():
         total = f"onoise_n.{element}.nsg13_lv_nmos"

@@ -104,7 +104,21 @@ def main():
     parser.add_argument("--iterations", type=int, default=40)
     parser.add_argument("--drawn", action="store_true",
                         help="hold cex as drawn, since the extracted core carries it, and search ls and lg")
+    parser.add_argument("--grid", nargs=2, metavar=("LS_NH", "LG_NH"),
+                        help="with cex as drawn, run every pair of the comma-separated ls and lg values at "
+                             "each of the comma-separated corners instead of searching")
     args = parser.parse_args()
+
+    if args.grid:
+        ls_values, lg_values = ([float(text) for text in values.split(",")] for values in args.grid)
+        for ls in ls_values:
+            for lg in lg_values:
+                for corner in args.corner.split(","):
+                    result = evaluate(None, ls * 1e-9, lg * 1e-9, corner)
+                    print(f"{corner} ls {ls:.3f} nH lg {lg:.3f} nH: s11 {result['s11_db']:.2f} dB gamma_error "
+                          f"{result['gamma_error']:.3f} nf {result['nf_db']:.3f} dB gain {result['gain_db']:.2f} dB",
+                          flush=True)
+        return
 
     def cost(point):
         if args.drawn:

@@ -535,7 +535,7 @@ def arguments(argv):
     parser.add_argument("--model", default=build / "jewlna/spec/model/tt/model_params.txt",
                         help="model parameters to overlay on the compression curve")
     parser.add_argument("--build", default=build, help="folder that holds the gmid run and the sweeps")
-    parser.add_argument("--tank", default=build / "jewlna.sim.bias+tank+tank_stress/spec/tank",
+    parser.add_argument("--tank", default=build / "blocks.sim.bias+tank+tank_stress/spec/tank",
                         help="tank bench folder with one folder for each corner")
     parser.add_argument("--out", default=ROOT / "doc/images")
     return parser.parse_args(argv)

@@ -770,9 +770,9 @@ def measure_sweep_cex(folder):
 # noise breakdown
 
 BREAKDOWN_GROUPS = (
-    ("m1", "xdut.xfront.xtop.xcore.xm1"),
-    ("m2b", "xdut.xfront.xtop.xcore.xm2b"),
-    ("m2", "xdut.xfront.xtop.xcore.xm2"),
+    ("m1", "xdut.xfront.xtop.xcore_xm1"),
+    ("m2b", "xdut.xfront.xtop.xcore_xm2b"),
+    ("m2", "xdut.xfront.xtop.xcore_xm2"),
     ("tank_coil", "xdut.xlt"),
     ("lg", "xdut.xfront.xlg"),
     ("ls", "xdut.xfront.xls"),

@@ -13,7 +13,7 @@ so that no device sees more than 1.5 V at 1.32 V and input P1dB. The output is a
 ```
  rf ──Lg──┬── pad ──Cin──┬── gate ──┤M1├── src ──Ls── vss
           │              │     └──Cex──────┘
-        Cpad        Rg (lna_bias)        ┤M2├── vcas (lna_replica)
+     ESD, pad       Rg (lna_bias)        ┤M2├── vcas (lna_replica)
           │              │                 │
          vss     M3 mirror, enable        ┤M2b├── vdd
                                            │
@@ -27,9 +27,10 @@ so that no device sees more than 1.5 V at 1.32 V and input P1dB. The output is a
 | cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cex and Cin |
 | mirror bias | `ip/lna_bias.sp` | M3 at ratio 20 cascoded by M3c on vcas, enable switches, fast start, 68 kOhm rppd gate feed |
 | replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode with a triode shunt, rppd feed gated by enb, 5.6 pF on vcas |
-| tank | `ip/lna_tank.sp` | 480 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
-| coils | `ip/coil.sp` | lumped Lg (6.4 nH, Q 40), Ls (1.35 nH, Q 15) and tank coil (3 nH, Q 12) |
-| top level | `ip/lna.sp` | the blocks, the coils, the 100 fF pad and the estimated wires between blocks |
+| tank | `ip/lna_tank.sp` | 520 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
+| assembly | `ip/lna_top.sp` | the four blocks, the RF pad and its 2 kV diode pair, as drawn |
+| coils | `ip/coil.sp` | lumped Lg (6.4 nH, Q 40), Ls (1.4 nH, Q 15) and tank coil (3 nH, Q 12) |
+| top level | `ip/lna.sp` | the assembly and the coils around it |
 
 Lg is more than a bond wire gives (about 1 nH/mm), so it stands for the bond wire, the package lead
 and a series inductor on the board.
@@ -41,68 +42,85 @@ Each block is drawn by one klayout.db script under `layout/` that places the kit
 which each M2 finger shares its drain diffusion with an M2b finger. The tank interdigitates its
 bank units by bit weight with dummies at the row ends. Each block has its own configuration of
 kind analog in `signoff/` (DRC, LVS, extraction and one row on the block alone), and every block
-passes there. The wires between the blocks, the RF pad and its ESD diodes are not drawn yet.
+passes there.
 
-| block | layout |
+The assembly (`layout/lna_top.py`, 69,326 um2) places the four blocks' GDS, the kit's 80 um
+bondpad on topmetal2 over topmetal1 above the core's input capacitor, and the kit's diodevdd_2kv
+and diodevss_2kv beside the pad. The bias and replica blocks are mirrored below the core, with
+their substrate ties facing the core's tie ring across a 10 um channel that carries enb and vcas
+on metal2, vdd on metal4 and a vss bus on metal1. out leaves the core on metal3 and reaches the
+tank on topmetal1, 9.6 um clear of the pad's plate. The script reads every block port from the
+block's GDS (the shape under its label), so a block that changes with its schematic is still
+reached. `signoff/lna_top.toml` passes DRC, LVS and its S11 row on the extracted assembly.
+
+| cell | layout |
 |---|---|
+| lna_top | ![lna_top](doc/images/lna_top.png) |
 | lna_core | ![lna_core](doc/images/lna_core.png) |
 | lna_bias | ![lna_bias](doc/images/lna_bias.png) |
 | lna_replica | ![lna_replica](doc/images/lna_replica.png) |
 | lna_tank | ![lna_tank](doc/images/lna_tank.png) |
 
 The pictures come from `make images` (`tools/layout_png.py`). `tools/rules.py` measures LU.b and
-the wide-metal spacing rules on every drawn block in CI. The RF blocks (core and tank) are
-simulated from `tools/extracted.py`, which joins Magic's per-finger transistors back into the
-schematic's multi-finger devices with rfmode 1 and keeps every extracted wiring capacitance.
+the wide-metal spacing rules on every drawn cell in CI. The sign-off simulates the assembly from
+`tools/extracted.py`: Magic extracts it flat, matched against the schematic without the ESD
+diodes, which Magic cannot extract; the script joins the per-finger transistors of the RF blocks
+(core and tank) back into the schematic's multi-finger devices with their rfmode, gives every
+other finger the rfmode of its schematic device, writes the two diodes back and keeps every
+extracted wiring capacitance, the pad's plate among them.
 
 ## Results
 
 Two runs give the figures below, on the design of this release.
 
-- Extracted: `signoff run signoff/jewlna.toml`, which simulates the four drawn blocks from their
-  extraction, with the wires between blocks and the 100 fF pad still estimated in `ip/lna.sp`.
-- Schematic: `signoff sim signoff/jewlna.toml rf noise function --schematic --samples 0` at each
-  corner, and p1db and iip3 at tt. The drawn blocks' schematics carry no wire loads of their own.
+- Extracted: `signoff run signoff/jewlna.toml`, which simulates the drawn assembly from its
+  extraction (the four blocks, the wires between them, the pad's plate and its two diodes), with
+  the coils lumped.
+- Schematic: `signoff sim signoff/jewlna.toml rf noise --schematic --samples 0` at the four
+  corners. The schematic of the assembly carries no wiring, so it lacks the pad's plate (100 fF
+  in the extraction), which moves S11 and the tank code. The function, p1db and bank_stress
+  benches probe nodes inside the core by the extracted netlist's flat names, so they run on the
+  extraction only.
 
 The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the worst value.
 
 | figure (bench) | schematic, tt | schematic, worst | extracted, tt | extracted, worst | limit |
 |---|---|---|---|---|---|
-| noise figure, 2.40 to 2.48 GHz (noise) | 2.72 dB | 3.43 dB, ss_hot | 2.82 dB | 3.61 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
-| S11, 2.40 to 2.48 GHz (rf) | -14.4 dB | -12.5 dB, ff_cold | -14.2 dB | -13.3 dB, ff_cold | -8 dB |
-| gain, available source voltage to mixer gate, 2.45 GHz (rf) | 25.2 dB | 24.0 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
-| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.039 | 0.062, ff_cold | 0.060 | 0.084, ff_cold | 0.25 |
-| least Rollett K, 0.1 to 10 GHz (rf) | 11.9 | 10.1, ff_cold | 7.81 | 6.19, ss_cold | above 1 |
-| largest abs(Delta), 0.1 to 10 GHz (rf) | 0.887 | 0.895, ss_cold | 0.901 | 0.912, ss_cold | below 1 |
-| supply power with the bias current (function) | 5.12 mW | | 5.12 mW | | 10.4 mW |
-| input P1dB, single tone (p1db) | -19.2 dBm | | -20.3 dBm | | -25 dBm |
-| IIP3, tones at 2.44 and 2.45 GHz (iip3) | -3.5 dBm | | -5.5 dBm | | -12 dBm (stretch) |
-| transient gain from enable (function) | 25.2 dB | 24.0 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
-| gain over 10 mismatch samples at tt (rf) | | | 25.92 to 26.45 dB | | 12 dB |
-| cascode node Vx (function) | 0.296 V | 0.2526 V, ss_hot | 0.296 V | 0.2525 V, ss_hot | 0.25 to 0.35 V |
-| M2 above its saturation voltage (function) | | 0.118 V, ss_cold | | 0.118 V, ss_cold | 0.1 V at ss_cold and ss_hot |
-| mirror ratio (function) | 20.41 | 20.56, ss_cold | 20.43 | 20.60, ss_cold | 19 to 21 |
-| bias pin voltage while enabled (function) | 0.589 V | 0.672 V, ss_cold | 0.589 V | 0.672 V, ss_cold | 0.4 to 0.7 V |
-| vcas at ss_cold (function) | | 0.896 V | | 0.896 V | 0.9 V |
-| enable to settled bias (function) | 44 ns | 89 ns, ss_hot | 44 ns | 90 ns, ss_hot | 1000 ns |
-| current with enable low (function) | 0.004 uA | 0.011 uA, ss_hot | 0.004 uA | 0.011 uA, ss_hot | 1 uA |
-| current with enable low at ff, 105 C, 1.08 V (function) | | | | 0.40 uA | 1 uA |
-| NF at ff, 105 C, 1.08 V (noise) | | 3.50 dB | | 3.61 dB | 4.0 dB |
-| largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.40 V, ff_cold | 1.5 V |
-| largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) | | | 1.36 V | 1.37 V, ff_cold | 1.5 V |
-| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) | | | 1.46 V | 1.60 V, ss_cold | printed only |
-| model gain at 2.45 GHz (model) | | | 26.17 dB | 24.97 dB, ss_hot | 12 dB |
-| model gain minus transistor gain (model) | | | -0.010 dB | -0.014 dB, ff_cold | -0.5 to 0.5 dB |
-| model input P1dB (model) | | | -20.3 dBm | -21.6 dBm, ff_cold | printed beside p1db |
+| noise figure, 2.40 to 2.48 GHz (noise) | 2.81 dB | 3.45 dB, ss_hot | 2.73 to 2.82 dB | 3.62 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
+| S11, 2.40 to 2.48 GHz (rf) | -10.1 dB | -8.8 dB, ff_cold | -13.1 dB | -12.6 dB, ff_cold | -8 dB |
+| gain, available source voltage to mixer gate, 2.45 GHz (rf) | 25.1 dB | 24.1 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
+| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.061 | 0.081, ff_cold | 0.091 | 0.115, ff_cold | 0.25 |
+| least Rollett K, 0.1 to 10 GHz (rf) | 11.4 | 9.74, ff_cold | 7.70 | 6.15, ss_cold | above 1 |
+| largest abs(Delta), 0.1 to 10 GHz (rf) | 0.879 | 0.887, ss_cold | 0.906 | 0.917, ss_cold | below 1 |
+| supply power with the bias current (function) |  |  | 5.11 mW |  | 10.4 mW |
+| input P1dB, single tone (p1db) |  |  | -20.4 dBm |  | -25 dBm |
+| IIP3, tones at 2.44 and 2.45 GHz (iip3) |  |  | -5.4 dBm |  | -12 dBm (stretch) |
+| transient gain from enable (function) |  |  | 26.1 dB | 24.9 dB, ss_hot | 12 dB |
+| gain over 10 mismatch samples at tt (rf) |  |  | 25.92 to 26.33 dB |  | 12 dB |
+| cascode node Vx (function) |  |  | 0.296 V | 0.2526 V, ss_hot | 0.25 to 0.35 V |
+| M2 above its saturation voltage (function) |  |  |  | 0.119 V, ss_cold | 0.1 V at ss_cold and ss_hot |
+| mirror ratio (function) |  |  | 20.38 | 20.54, ss_cold | 19 to 21 |
+| bias pin voltage while enabled (function) |  |  | 0.589 V | 0.672 V, ss_cold | 0.4 to 0.7 V |
+| vcas at ss_cold (function) |  |  |  | 0.896 V | 0.9 V |
+| enable to settled bias (function) |  |  | 43 ns | 88 ns, ss_hot | 1000 ns |
+| current with enable low (function) |  |  | 0.004 uA | 0.012 uA, ss_hot | 1 uA |
+| current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.40 uA | 1 uA |
+| NF at ff, 105 C, 1.08 V (noise) |  |  |  | 3.62 dB | 4.0 dB |
+| largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.39 V, ff_cold | 1.5 V |
+| largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.37 V, ff_cold | 1.5 V |
+| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) |  |  | 1.46 V | 1.59 V, ss_cold | printed only |
+| model gain at 2.45 GHz (model) |  |  | 26.16 dB | 24.97 dB, ss_hot | 12 dB |
+| model gain minus transistor gain (model) |  |  | -0.011 dB | -0.014 dB, ff_cold | -0.5 to 0.5 dB |
+| model input P1dB (model) |  |  | -20.5 dBm | -21.7 dBm, ff_cold | printed beside p1db |
 
 The model figures come from the model bench (`tools/model_bench.py`), which takes the model's
-parameters from runs of the extracted blocks at the same corner and runs the model in Icarus. The
-extracted run ends with SIGNOFF PASS. The drawn assembly with the wires between blocks, the RF pad
-and its ESD diodes is not drawn yet, and it stands in `signoff/pending` with the part of the
-datasheet that waits for it. The datasheet is `doc/datasheet.rst`. The crossings outside the four corners are in `doc/crossings.rst`, the design notes in
-`doc/notes.rst` and the review of the plan in `doc/design_review.rst`. Above input P1dB the swing
-keeps growing, so at -10 dBm a device sees up to 1.60 V at ss_cold and 1.32 V. The bypass gain step
-of later work is what makes such inputs safe.
+parameters from runs of the extracted assembly at the same corner (the front with its output held,
+and the tank coil with the mixer load) and runs the model in Icarus. The extracted run ends with
+SIGNOFF PASS, with every row met at every corner, and `signoff/pending` lists nothing. The
+datasheet is `doc/datasheet.rst`. The crossings outside the four corners are in
+`doc/crossings.rst`, the design notes in `doc/notes.rst` and the review of the plan in
+`doc/design_review.rst`. Above input P1dB the swing keeps growing, so at -10 dBm a device sees up
+to 1.59 V at ss_cold and 1.32 V. The bypass gain step of later work is what makes such inputs safe.
 
 ## Tools
 
@@ -124,19 +142,20 @@ transistors, so no OpenROAD flow runs.
 |---|---|
 | `make` | runs the rf, noise, function, p1db and iip3 benches at tt through `signoff sim` and prints the results table |
 | `make test` | runs the tests of the measurement, rule, model bench and plot scripts |
-| `make gds` | draws the four blocks into `build/gds/` |
-| `make extracted` | writes the netlists of the drawn RF blocks that the sign-off simulates, into `build/extracted/jewlna/` |
-| `make rules` | measures LU.b and the wide-metal spacing rules on every drawn block |
+| `make gds` | draws the four blocks and the assembly into `build/gds/` |
+| `make extracted` | writes the netlists that the sign-off simulates (the assembly, and the RF blocks for their own configurations) into `build/extracted/jewlna/` |
+| `make rules` | measures LU.b and the wide-metal spacing rules on every drawn cell |
 | `make ci` | the test command of CI: the model testbench, the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make breakdown` | the noise of each element at 2.45 GHz as its share of F - 1, at tt |
 | `make images` | the layout pictures in `doc/images/` |
 | `make gmid` | the gm/Id, fT and noise-parameter sweep of M1's finger used in sizing |
-| `make blocks` | the bias and tank block benches at tt |
+| `make blocks` | the bias and tank block benches at tt (`benches/blocks.toml`) |
 | `make model` | the model's self-checking testbench in Icarus and in Verilator |
 | `make datasheet` | the design sweeps at tt and the datasheet's curves in `doc/images/` |
 | `make touchstone` | the two-port with noise parameters at tt, in `build/jewlna_tt.s2p` |
 
 `tools/center_input.py` searches Cex, Ls and Lg on the whole circuit for the least noise figure with
 S11 under -14 dB and a Gamma error under 0.10, and prints the values to type into the netlists.
-With `--drawn` it holds Cex as drawn and searches Ls and Lg on the extraction. The crossings run
+With `--drawn` it holds Cex as drawn and searches Ls and Lg on the extraction, and with `--grid` it
+runs given Ls and Lg values at given corners. The crossings run
 with `signoff sim benches/crossings.toml BENCH --corner NAME`.
