@@ -193,7 +193,9 @@ Tank codes at the ends of the range
 
 Noise breakdown on the extraction
    ``make breakdown`` (the noise_breakdown bench, whose post script sums each element's output
-   noise as a share of F - 1) gives, on the extraction with the final sizing:
+   noise as a share of F - 1 at 2.45 GHz) gives, on the extracted assembly with the final sizing
+   (Cex 12.45 um square, Ls 1.4 nH, Lg 6.4 nH); the ss_hot and crossing columns come from
+   ``signoff sim signoff/jewlna.toml noise_breakdown`` at those corners:
 
    .. list-table::
       :header-rows: 1
@@ -203,41 +205,41 @@ Noise breakdown on the extraction
         - ss_hot
         - ff, 105 C, 1.08 V
       * - M1
-        - 0.476
-        - 0.629
-        - 0.656
+        - 0.477
+        - 0.632
+        - 0.659
       * - M2
-        - 0.149
+        - 0.150
         - 0.217
-        - 0.211
+        - 0.213
       * - M2b
-        - 0.146
-        - 0.248
+        - 0.145
+        - 0.246
         - 0.228
       * - tank coil
-        - 0.048
-        - 0.075
+        - 0.047
+        - 0.074
         - 0.071
       * - Lg
         - 0.051
         - 0.064
         - 0.064
       * - Ls
-        - 0.012
+        - 0.011
+        - 0.013
         - 0.014
-        - 0.015
       * - the rest (the load resistor, the bias and the mixer load among them)
         - 0.017
-        - 0.022
-        - 0.028
+        - 0.023
+        - 0.029
       * - F - 1
-        - 0.898 (2.78 dB)
+        - 0.899 (2.79 dB)
         - 1.269 (3.56 dB)
-        - 1.273 (3.57 dB)
+        - 1.280 (3.58 dB)
 
    M2b costs about 0.35 dB at tt and 0.5 dB at ss_hot, against the 0.2 dB of the plan, because its
    0.25 um channel puts about 1 pF at the node between M2 and M2b. The cascode pair M2 and M2b
-   now takes as much noise as M1 does at every corner. Without M2b's share the NF would read
+   takes 0.62 of M1's share at tt and 0.73 at ss_hot. Without M2b's share the NF would read
    2.44 dB at tt and 3.06 dB at ss_hot. The load resistor's extracted instance keeps Magic's name,
    so it falls in the rest.
 
@@ -361,8 +363,8 @@ The tank's fixed capacitor on the assembly
 Output wire coupled back to the pad
    The first route took out up on topmetal1 6 um from the core's input plate, which is the pad net,
    and the extraction gave 0.81 fF from out to the pad, against 0.03 fF inside the core alone. The
-   route now climbs at topmetal1's minimum width 9.6 um from the plate, and the coupling is
-   0.03 fF again.
+   route now climbs at topmetal1's minimum width 9.6 um from the plate (10.6 um since Cex was
+   redrawn smaller and the plate moved left), and the coupling is 0.03 fF again.
 
 Magic does not extract the ESD diodes
    ``signoff extract`` refuses a schematic that holds the kit's diodevdd_2kv and diodevss_2kv,

@@ -256,9 +256,9 @@ box("metal1", TIE_X, CHANNEL - 0.5, TIE_X + 2.0, 8.2)
 box("metal1", ring.right - 1.78, 0.03, TIE_X + 2.0, 0.97)
 
 # out: the core's output strip leaves right on metal3 0.35 um below its top and climbs to
-# topmetal1 9.6 um clear of the core's input plate (pad net), which keeps the coupling from
-# out back to the pad under 0.3 fF; it enters the left column of the tank's topmetal1 out bar
-# from the left, 1.7 um above the tank's plate below
+# topmetal1 5 um right of the core, clear of the core's input plate (pad net; 10.6 um with the
+# plate as drawn, which the extraction reads as 0.03 fF from out back to the pad); it enters
+# the left column of the tank's topmetal1 out bar from the left, 1.7 um above the tank's plate
 out_strip = core.port("out", M3)[0]
 OUT_Y = out_strip.top - 0.35
 OUT_X = (TANK_X - 3.0, TANK_X - 1.36)       # topmetal1 at its minimum width

@@ -49,7 +49,7 @@ bondpad on topmetal2 over topmetal1 above the core's input capacitor, and the ki
 and diodevss_2kv beside the pad. The bias and replica blocks are mirrored below the core, with
 their substrate ties facing the core's tie ring across a 10 um channel that carries enb and vcas
 on metal2, vdd on metal4 and a vss bus on metal1. out leaves the core on metal3 and reaches the
-tank on topmetal1, 9.6 um clear of the pad's plate. The script reads every block port from the
+tank on topmetal1, 10.6 um clear of the pad's plate. The script reads every block port from the
 block's GDS (the shape under its label), so a block that changes with its schematic is still
 reached. `signoff/lna_top.toml` passes DRC, LVS and its S11 row on the extracted assembly.
 
