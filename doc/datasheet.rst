@@ -211,7 +211,8 @@ the block benches in ``benches/blocks.toml``.
 .. image:: images/gmid.png
 
 The tank picture holds the tt run of the tank bench alone (the extracted tank with a stand-in for
-the core), which is the only corner run of that bench. The picture of the assembly is under
+the core), which is the only corner run of that bench. With its stand-in it picks code 2 at tt,
+one below the whole circuit's 3. The picture of the assembly is under
 Design, and those of the four blocks are in the README.
 
 Changes from the source design
