@@ -3,8 +3,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/jewlna.toml
 BENCHES := rf noise function p1db iip3
-BLOCKS := lna_core lna_bias lna_replica lna_tank
-RF_BLOCKS := lna_core lna_tank
+BLOCKS := lna_core lna_bias lna_replica lna_tank lna_bypass
+RF_BLOCKS := lna_core lna_tank lna_bypass
 TOP := lna_top
 TOP_SCHEMATICS := ip/lna_top.sp $(BLOCKS:%=ip/%.sp)
 PDK_ROOT ?= /opt/pdk
@@ -58,7 +58,7 @@ build/gds/%.gds: layout/%.py ip/%.sp
 	@mkdir -p build/gds build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r $< -rd output=$@
 
-build/gds/lna_bias.gds build/gds/lna_replica.gds: layout/draw.py
+build/gds/lna_bias.gds build/gds/lna_replica.gds build/gds/lna_bypass.gds: layout/draw.py
 
 # the assembly reads the blocks' GDS
 build/gds/$(TOP).gds: $(BLOCKS:%=build/gds/%.gds)

@@ -19,11 +19,12 @@ xlg pad_source pad coil l=6.4n q=40 f=2.45g
 cpad pad 0 100f
 
 * amplifier
-xcore pad gate src vcas out vdd 0 lna_core
+xcore pad gate src cas vdd out vdd 0 lna_core
 xls src 0 coil l=1.4n q=15 f=2.45g
 xlt out vdd coil l=3n q=12 f=2.45g
 xbias ibias en enb gate_feed vcas vdd_bias 0 lna_bias
-xreplica enb vcas vdd_rep 0 lna_replica
+xreplica enb bypass_low vcas cas vdd_rep 0 lna_replica
+vbypass bypass_low 0 0
 
 * wires between blocks: capacitance from the extraction of the assembly, over that of the
 * blocks alone; the gate riser's resistance is not extracted and stays at its 1 ohm estimate

@@ -10,7 +10,8 @@ vrepdd vdd_rep 0 {vdd}
 vgendd vdd_gen 0 {vdd}
 
 xbias ibias en enb gate vcas vdd 0 lna_bias
-xreplica enb vcas vdd_rep 0 lna_replica
+xreplica enb bypass_low vcas cas vdd_rep 0 lna_replica
+vbypass bypass_low 0 0
 
 * gate of m1, about 0.7 pF
 xload gate 0 cap_cmim w=21.6u l=21.6u

@@ -19,7 +19,7 @@ vpin ibias_source ibias 0
 * -40 dBm available from 50 ohm is 6.325 mV peak of emf
 vsrc src 0 dc 0 ac 1 sin(0 6.325m 2.45g {t_tone})
 rsrc src rf 50
-xdut rf out ibias en tune0 tune1 tune2 vdd 0 lna
+xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}
 xmixer out mg mixer_supply 0 mixer_load
 
@@ -31,6 +31,8 @@ xprobe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=4u l=0.13u ng=1
 
 ven en_drive 0 dc {vdd} pulse(0 {vdd} {t_en} 100p 100p 1 2)
 ren en_drive en 1k
+vbyp byp_drive 0 0
+rbyp byp_drive byp 1k
 vtune0 tune0_drive 0 0
 rtune0 tune0_drive tune0 1k
 vtune1 tune1_drive 0 0

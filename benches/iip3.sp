@@ -11,12 +11,14 @@ xibias ibias bias_supply 0 bias_source
 vtone1 src1 0 dc 0 ac 1 sin(0 1m 2.44g 0)
 vtone2 src src1 dc 0 sin(0 1m 2.45g 0)
 rsrc src rf 50
-xdut rf out ibias en tune0 tune1 tune2 vdd 0 lna
+xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}
 xmixer out mg mixer_supply 0 mixer_load
 
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
+vbyp byp_drive 0 0
+rbyp byp_drive byp 1k
 vtune0 tune0_drive 0 0
 rtune0 tune0_drive tune0 1k
 vtune1 tune1_drive 0 0

@@ -1,7 +1,9 @@
 model_blocks: transconductance, output admittance and load of jewlna at 2.45 GHz, with the whole circuit beside them
+.param bypass = 0
 .include fixture.sp
 .include ../ip/lna.sp
 .csparam supply = {vdd}
+.csparam bypass_select = {bypass}
 
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
@@ -16,9 +18,11 @@ vtune2 tune2_drive 0 0
 vsrc src 0 dc 0 ac 1
 rsrc src rf 50 noisy=0
 xibias ibias bias_supply 0 bias_source
-xdut rf out ibias en tune0 tune1 tune2 vdd 0 lna
+xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 xmixer out mg mixer_supply 0 mixer_load
 ren en_drive en 1k noisy=0
+vbyp byp_drive 0 0
+rbyp byp_drive byp 1k noisy=0
 rtune0 tune0_drive tune0 1k noisy=0
 rtune1 tune1_drive tune1 1k noisy=0
 rtune2 tune2_drive tune2 1k noisy=0
@@ -27,9 +31,10 @@ rtune2 tune2_drive tune2 1k noisy=0
 vsrc_front src_front 0 dc 0 ac 0
 rsrc_front src_front rf_front 50 noisy=0
 xibias_front ibias_front bias_supply 0 bias_source
-xfront rf_front out_front ibias_front en_front tune0_front tune1_front tune2_front vdd 0 lna_front
+xfront rf_front out_front ibias_front en_front byp_front tune0_front tune1_front tune2_front vdd 0 lna_front
 vhold out_front 0 dc {vdd} ac 0
 ren_front en_drive en_front 1k noisy=0
+rbyp_front byp_drive byp_front 1k noisy=0
 rtune0_front tune0_drive tune0_front 1k noisy=0
 rtune1_front tune1_drive tune1_front 1k noisy=0
 rtune2_front tune2_drive tune2_front 1k noisy=0
@@ -45,6 +50,10 @@ set wr_singlescale
 set wr_vecnames
 .include code_loop.sp
 
+* the code is chosen in the amplifier mode and kept in bypass, as the radio does
+let byp_level = bypass_select*code_supply
+alter vbyp dc = $&byp_level
+
 * hold the split at the dc level of out in the whole circuit
 op
 let out_dc = v(out)
@@ -52,6 +61,7 @@ alter vhold dc = out_dc
 alter vload dc = out_dc
 echo "out_dc_v = $&out_dc" > model_blocks.txt
 echo "tank_code = $&code_best" >> model_blocks.txt
+echo "bypass = $&bypass_select" >> model_blocks.txt
 
 * source on: whole gain and the front's short-circuit current
 alter vsrc_front ac = 1

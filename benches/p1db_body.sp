@@ -2,6 +2,10 @@
 .include ../ip/lna.sp
 .csparam supply = {vdd}
 .csparam forced_code = {force_code}
+.csparam bypass_select = {bypass}
+.csparam sweep_from = {sweep_start}
+.csparam sweep_to = {sweep_stop}
+.csparam sweep_step = {sweep_size}
 
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
@@ -9,12 +13,14 @@ xibias ibias bias_supply 0 bias_source
 
 vsrc src 0 dc 0 ac 1 sin(0 1m 2.45g 0)
 rsrc src rf 50
-xdut rf out ibias en tune0 tune1 tune2 vdd 0 lna
+xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}
 xmixer out mg mixer_supply 0 mixer_load
 
 ven en_drive 0 dc {vdd}
 ren en_drive en 1k
+vbyp byp_drive 0 0
+rbyp byp_drive byp 1k
 vtune0 tune0_drive 0 0
 rtune0 tune0_drive tune0 1k
 vtune1 tune1_drive 0 0
@@ -26,7 +32,7 @@ rtune2 tune2_drive tune2 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let step_dbm = -36
+let step_dbm = sweep_from
 let step_n = 0
 let step_emf = 0
 .include code_loop.sp
@@ -46,11 +52,15 @@ if forced_code >= 0
   echo "forced_tank_code = $&code_best"
 end
 
+* the code is chosen in the amplifier mode and kept in bypass, as the radio does
+let byp_level = bypass_select*code_supply
+alter vbyp dc = $&byp_level
+
 * available power p from 50 ohm needs an emf of sqrt(8*50*p) peak
 echo "f0 = 2.45e9" > p1db.txt
 echo "t_start = 10e-9" >> p1db.txt
 echo "t_stop = 30e-9" >> p1db.txt
-while step_dbm < -7
+while step_dbm < sweep_to + 0.001
   let step_emf = sqrt(8*50*1e-3*10^(step_dbm/10))
   alter vsrc sin = [ 0 $&step_emf 2.45g 0 ]
   tran 5p 30n 0 5p
@@ -63,9 +73,9 @@ while step_dbm < -7
   let core_m1_gs = v(xdut.xfront.xtop.gate) - v(xdut.xfront.src)
   let core_m1_gb = v(xdut.xfront.xtop.gate)
   let core_m2_ds = v(xdut.xfront.xtop.xcore_xb) - v(xdut.xfront.xtop.xcore_x)
-  let core_m2_gd = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore_xb)
-  let core_m2_gs = v(xdut.xfront.xtop.vcas) - v(xdut.xfront.xtop.xcore_x)
-  let core_m2_gb = v(xdut.xfront.xtop.vcas)
+  let core_m2_gd = v(xdut.xfront.xtop.cas) - v(xdut.xfront.xtop.xcore_xb)
+  let core_m2_gs = v(xdut.xfront.xtop.cas) - v(xdut.xfront.xtop.xcore_x)
+  let core_m2_gb = v(xdut.xfront.xtop.cas)
   let core_m2b_ds = v(out) - v(xdut.xfront.xtop.xcore_xb)
   let core_m2b_gd = v(vdd) - v(out)
   let core_m2b_gs = v(vdd) - v(xdut.xfront.xtop.xcore_xb)
@@ -97,7 +107,7 @@ while step_dbm < -7
   set stress_file = stress_step{$&step_n}.dat
   wrdata $stress_file core_m1_ds core_m1_gd core_m1_gs core_m1_gb core_m2_ds core_m2_gd core_m2_gs core_m2_gb core_m2b_ds core_m2b_gd core_m2b_gs core_m2b_gb bank_sw0_ds bank_sw0_gd bank_sw0_gs bank_sw0_gb bank_hold0_ds bank_hold0_gd bank_hold0_gs bank_hold0_gb bank_sw1_ds bank_sw1_gd bank_sw1_gs bank_sw1_gb bank_hold1_ds bank_hold1_gd bank_hold1_gs bank_hold1_gb bank_sw2_ds bank_sw2_gd bank_sw2_gs bank_sw2_gb bank_hold2_ds bank_hold2_gd bank_hold2_gs bank_hold2_gb
   destroy all
-  let step_dbm = step_dbm + 2
+  let step_dbm = step_dbm + sweep_step
   let step_n = step_n + 1
 end
 .endc

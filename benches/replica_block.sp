@@ -4,7 +4,8 @@ jewlna replica stack alone, enable transient
 
 vdd vdd 0 {vdd}
 
-xreplica enb vcas vdd 0 lna_replica
+xreplica enb vss_bypass vcas cas vdd 0 lna_replica
+vbypass vss_bypass 0 0
 
 * gates of m2 and m3c on vcas, about 0.5 pF
 xload vcas 0 cap_cmim w=18.2u l=18.2u

@@ -1,5 +1,5 @@
 * cascode core of jewlna with the PCSNIM capacitor cex across m1
-.subckt lna_core pad gate src vcas out vdd vss
+.subckt lna_core pad gate src vcas amplify out vdd vss
 
 * input device at 16.7 uA/um: 4 mA at gm/Id 11 keeps the bias pin under 0.7 V at ss_cold.
 * Four-micron fingers, because the kit's rf model gives 0.4 dB less fmin than with two.
@@ -14,9 +14,19 @@ xm2 xb vcas x vss sg13_lv_nmos w=480u l=0.13u ng=120 rfmode=1
 * stay 0.1 V above saturation. m2's finger count, so that the two share diffusion.
 xm2b out vdd xb vss sg13_lv_nmos w=480u l=0.25u ng=120 rfmode=1
 
-* cex sets ct = cgs + cex for Re(Zopt) at the gate that the pad network maps to 50 ohm; 85% of
-* the area that suited a 100 fF pad, since the drawn pad with its diodes is about 150 fF
-xcex gate src cap_cmim w=12.45u l=12.45u
+* cex sets ct = cgs + cex for Re(Zopt) at the gate that the pad network maps to 50 ohm. 70% of
+* it is switched out in bypass, where m1 sits in triode with its whole channel under the gate
+* and the pad would otherwise carry too much capacitance for any resistive match.
+* 6.5 and 9.9 um squares, 90% of the area drawn before the switch, whose junctions add the rest.
+xcex gate src cap_cmim w=6.5u l=6.5u
+xcexsw gate cexb cap_cmim w=9.9u l=9.9u
+
+* cex switch: m1's finger, so that its 3 ohm adds under 0.02 dB of nf in the amplifier mode
+xcexon cexb cexgate src vss sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
+* 50 kOhm gate feed: the open switch's gate follows the swing on cexb in bypass
+xcexgate amplify cexgate vss rppd w=0.5u l=16u b=5
+* holds cexb at src in bypass, 100 kOhm
+xcexhold cexb src vss rppd w=0.5u l=24u b=7
 
 * cin at 5 ct (ct about 0.72 pF), so it moves the input resonance by under 20%
 xcin pad gate cap_cmim w=49u l=49u

@@ -1,5 +1,5 @@
 * replica stack of jewlna: sets vcas so that vx stays near 0.3 V
-.subckt lna_replica enb vcas vdd vss
+.subckt lna_replica enb bypass vcas cas vdd vss
 
 * feed
 * on-resistance about 3% of the feed resistor
@@ -18,9 +18,19 @@ xlow xr xr vss vss sg13_lv_nmos w=10u l=1u ng=2
 * triode shunt of about 25 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits highest
 xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=3.75u ng=1
 
-* cascode gate decoupling
+* cascode gate switch
+* m2's gate alone is switched, so m3c keeps vcas and the bias stays on in bypass. a pmos
+* passes vcas at 0.9 V from a 1.08 V supply, which an nmos cannot.
+xpass cas bypass vcas vdd sg13_lv_pmos w=10u l=0.13u ng=2
+* holds m2 off in bypass
+xpdcas cas bypass vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* cascode gate decoupling, on m2's side of the switch so that it stays an rf ground
 * 5.6 pF, at least 5 pF at bcs
-xdecap vcas vss cap_cmim w=61u l=61u
+xdecap cas vss cap_cmim w=61u l=61u
+* hold on vcas: m2's side returns from 0 V and shares its charge with this node, and m3c's
+* gate sags with it. 3 pF keeps the sag near 0.2 V.
+xhold vcas vss cap_cmim w=45u l=45u
 
 * pull-down while disabled, minimum size
 xpd vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

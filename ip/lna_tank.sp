@@ -1,9 +1,10 @@
 * output tank of jewlna: fixed cap, load resistor and a 3-bit cap_cmim fine-tune bank
 .subckt lna_tank out tune0 tune1 tune2 enb vdd vss
 
-* fixed cap: 520 fF puts code 3 at 2.44 GHz at tt on the extracted assembly, with codes 1 to 6 at every corner
+* fixed cap: 480 fF puts code 3 at 2.44 GHz at tt on the extracted assembly with the bypass block
+* on out, with codes 1 to 6 at every corner
 * returned to vdd like the coil so that it sees the swing alone
-xcfix out vdd cap_cmim w=18.6u l=18.6u
+xcfix out vdd cap_cmim w=17.85u l=17.85u
 
 * load resistor: 7.3 kohm brings the tank to about 330 ohm, since the coil and the core alone give 390 ohm
 xrl out vdd vss rppd w=1u l=28u b=0

@@ -35,21 +35,26 @@ M1_LENGTH, M2_LENGTH, M2B_LENGTH = (microns(SIZES[name]["l"]) for name in ("xm1"
 M1_FINGERS_PER_ROW = int(SIZES["xm1"]["ng"]) // ROWS
 UNITS_PER_ROW = int(SIZES["xm2"]["ng"]) // (2 * ROWS)
 CEX_W, CEX_L = microns(SIZES["xcex"]["w"]), microns(SIZES["xcex"]["l"])
+CEXSW_W, CEXSW_L = microns(SIZES["xcexsw"]["w"]), microns(SIZES["xcexsw"]["l"])
+SWITCH_LENGTH = microns(SIZES["xcexon"]["l"])
+SWITCH_FINGERS_PER_ROW = int(SIZES["xcexon"]["ng"]) // ROWS
 CIN_W, CIN_L = microns(SIZES["xcin"]["w"]), microns(SIZES["xcin"]["l"])
 
 # m2 and m2b share diffusion finger for finger, in equal rows
 for name in ("xm2", "xm2b"):
     if int(SIZES[name]["ng"]) != 2 * ROWS * UNITS_PER_ROW or microns(SIZES[name]["w"]) != FINGER * int(SIZES[name]["ng"]):
         raise SystemExit(f"lna_core.py: {name} does not fit {ROWS} rows of {UNITS_PER_ROW} units of {FINGER:g} um fingers")
+if int(SIZES["xcexon"]["ng"]) != ROWS * SWITCH_FINGERS_PER_ROW or microns(SIZES["xcexon"]["w"]) != FINGER * int(SIZES["xcexon"]["ng"]):
+    raise SystemExit(f"lna_core.py: xcexon does not fit {ROWS} rows of {FINGER:g} um fingers")
 
 
 def box(layer, x1, y1, x2, y2):
     top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
-def place(name, params, x, y):
+def place(name, params, x, y, rotation=0):
     cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, False, x, y)))
 
 
 def label(text, x, y, layer):
@@ -113,10 +118,11 @@ def frange(start, stop, step):
     return values
 
 
-# one row: m1 fingers, then the m2 and m2b stack, whose units share diffusion as
+# one row: the cex switch, m1 fingers, then the m2 and m2b stack, whose units share diffusion as
 # x | m2 | xb | m2b | out | m2b | xb | m2 | x, the x strips shared with the next unit
 
-M1_X = 6.0
+SWITCH_X = 6.0
+M1_X = SWITCH_X + SWITCH_FINGERS_PER_ROW * (SWITCH_LENGTH + 0.38) + 0.30 + 1.0
 STACK_X = M1_X + M1_FINGERS_PER_ROW * (M1_LENGTH + 0.38) + 0.30 + 2.6
 UNIT = 2 * (M2_LENGTH + 0.38) + 2 * (M2B_LENGTH + 0.38)
 STACK_END = STACK_X + UNITS_PER_ROW * UNIT + 0.30
@@ -128,8 +134,11 @@ BAR_LOW, BAR_HIGH = (-0.70, -0.40), (FINGER + 0.40, FINGER + 0.70)
 
 # columns
 VSS_X = (0.0, 1.0)
+AMPLIFY_X = (0.2, 0.8)
 GATE_X = (1.6, 2.2)
 SRC_X = (2.8, 3.6)
+CEXB_X = (12.0, 12.8)
+CEXGATE_X = (M1_X + 0.6, M1_X + 1.2)
 X_BUS = (STACK_X - 1.7, STACK_X - 0.9)
 OUT_X = (STACK_END + 0.6, STACK_END + 2.6)
 XB_X = (STACK_END + 3.2, STACK_END + 4.0)
@@ -157,6 +166,22 @@ def gate_bar(gates, length, y, bar, extend):
 
 for row in range(ROWS):
     y = 2.0 + row * ROW_PITCH
+
+    # cex switch, sources on the middle band with m1's, drains on the high band
+    pitch = SWITCH_LENGTH + 0.38
+    place("nmos", {"w": f"{FINGER * SWITCH_FINGERS_PER_ROW:g}u", "l": f"{SWITCH_LENGTH:g}u",
+                   "ng": str(SWITCH_FINGERS_PER_ROW)}, SWITCH_X, y)
+    for k in range(SWITCH_FINGERS_PER_ROW + 1):
+        strip_via(SWITCH_X + 0.15 + k * pitch, y, BAND_MIDDLE if k % 2 == 0 else BAND_HIGH)
+    gates = [SWITCH_X + 0.34 + k * pitch for k in range(SWITCH_FINGERS_PER_ROW)]
+    gate_bar(gates, SWITCH_LENGTH, y, BAR_HIGH, "up")
+    box("metal2", SWITCH_X, y + BAND_HIGH[0], SWITCH_X + SWITCH_FINGERS_PER_ROW * pitch + 0.2, y + BAND_HIGH[1])
+    via_array("via2", "metal2", "metal3", CEXB_X[0], y + BAND_HIGH[0], CEXB_X[1], y + BAND_HIGH[1])
+
+    # switch gate bar over m1's first fingers to the cexgate column
+    box("metal1", gates[-1], y + BAR_HIGH[0] + 0.02, CEXGATE_X[1], y + BAR_HIGH[1] - 0.02)
+    via1((CEXGATE_X[0] + CEXGATE_X[1]) / 2, y + (BAR_HIGH[0] + BAR_HIGH[1]) / 2)
+    via_array("via2", "metal2", "metal3", CEXGATE_X[0], y + BAR_HIGH[0], CEXGATE_X[1], y + BAR_HIGH[1])
 
     # m1, sources on the middle band, drains on the low band
     pitch = M1_LENGTH + 0.38
@@ -216,25 +241,64 @@ rows_top = 2.0 + (ROWS - 1) * ROW_PITCH + FINGER + 0.8
 box("metal1", VSS_X[0], 0.0, VSS_X[1], rows_top + 1.2)
 box("metal2", GATE_X[0], 2.0 + BAR_LOW[0] - 0.2, GATE_X[1], rows_top + 2.3)
 box("metal3", SRC_X[0], 2.0 + BAND_MIDDLE[0], SRC_X[1], rows_top + 4.0)
+box("metal3", CEXB_X[0], 2.0 + BAND_HIGH[0], CEXB_X[1], rows_top + 8.6)
+box("metal3", CEXGATE_X[0], 2.0 + BAR_HIGH[0], CEXGATE_X[1], rows_top + 3.63)
 box("metal3", X_BUS[0], 2.0 + BAND_LOW[0], X_BUS[1], 2.0 + (ROWS - 1) * ROW_PITCH + BAND_LOW[1])
 box("metal3", OUT_X[0], 2.0 + BAND_HIGH[0], OUT_X[1], 2.0 + (ROWS - 1) * ROW_PITCH + BAND_HIGH[1])
 box("metal3", XB_X[0], 2.0 + BAND_MIDDLE[0], XB_X[1], 2.0 + (ROWS - 1) * ROW_PITCH + BAND_MIDDLE[1])
 box("metal2", VCAS_X[0], 2.0 + BAR_LOW[0] - 0.2, VCAS_X[1], 2.0 + (ROWS - 1) * ROW_PITCH + BAR_LOW[1] + 0.2)
 box("metal2", VDD_X[0], 2.0 + BAR_HIGH[0] - 0.2, VDD_X[1], 2.0 + (ROWS - 1) * ROW_PITCH + BAR_HIGH[1] + 0.2)
 
-# capacitors above the rows: cex beside the buses, cin to its right
-cap_y = rows_top + 6.0
+# switch resistors lying in a band above the rows, their contacts at the cexgate column:
+# the gate feed reaching left, the hold reaching right
+band = rows_top + 3.0
+feed_x, feed_y = (CEXGATE_X[0] + CEXGATE_X[1]) / 2 - 0.28, band + 0.18
+hold_x, hold_y = feed_x + 1.7, band + 5.44
+for name, x, y, rotation in (("xcexgate", feed_x, feed_y, 1), ("xcexhold", hold_x, hold_y, 3)):
+    place("rppd", {key: SIZES[name][key] for key in ("w", "l", "b")}, x, y, rotation)
+
+# cexgate and amplify at the feed's lower and upper contacts
+x = feed_x + 0.28
+via1(x, feed_y + 0.25)
+via_array("via2", "metal2", "metal3", x - 0.3, feed_y + 0.05, x + 0.3, feed_y + 0.45)
+via1(x, feed_y + 3.65)
+box("metal2", AMPLIFY_X[0], feed_y + 3.5, x + 0.15, feed_y + 3.8)
+box("metal2", AMPLIFY_X[0], 2.0 + BAR_LOW[0] - 0.2, AMPLIFY_X[1], feed_y + 3.8)
+
+# src onto the hold's lower contact, from the top row's middle band
+x = hold_x - 0.3
+top_band = 2.0 + (ROWS - 1) * ROW_PITCH + BAND_MIDDLE[0]
+via_array("via2", "metal2", "metal3", x - 0.3, top_band, x + 0.3, top_band + 0.8)
+box("metal3", x - 0.3, top_band, x + 0.3, hold_y - 4.81)
+via1(x, hold_y - 5.01)
+via_array("via2", "metal2", "metal3", x - 0.3, hold_y - 5.21, x + 0.3, hold_y - 4.81)
+
+# cexb onto the hold's upper contact on metal4
+via1(x, hold_y - 0.25)
+via_array("via2", "metal2", "metal3", x - 0.2, hold_y - 0.45, x + 0.2, hold_y - 0.05)
+via_array("via3", "metal3", "metal4", x - 0.2, hold_y - 0.45, x + 0.2, hold_y - 0.05)
+box("metal4", CEXB_X[0], hold_y - 0.45, x + 0.2, hold_y - 0.05)
+stack(3, 5, CEXB_X[0], rows_top + 7.8, CEXB_X[1], rows_top + 8.6)
+
+# capacitors above the band: cex over the src column, its switched part over the switch
+# and cexb column, cin to their right
+cap_y = rows_top + 10.5
 cex_x = 1.0
-cin_x = cex_x + CEX_W + 4.5
+cexsw_x = CEXB_X[0] - 1.9
+cin_x = cexsw_x + CEXSW_W + 4.5
 place("cmim", {"w": f"{CEX_W:g}u", "l": f"{CEX_L:g}u"}, cex_x, cap_y)
+place("cmim", {"w": f"{CEXSW_W:g}u", "l": f"{CEXSW_L:g}u"}, cexsw_x, cap_y)
 place("cmim", {"w": f"{CIN_W:g}u", "l": f"{CIN_L:g}u"}, cin_x, cap_y)
+
+# cexb up to the bottom plate of the switched part
+box("metal5", CEXB_X[0] - 0.2, rows_top + 7.8, CEXB_X[1] + 0.2, cap_y)
 
 # src to the bottom plate of cex through a metal5 tab
 box("metal5", SRC_X[0] - 0.2, rows_top + 3.0, SRC_X[1] + 0.2, cap_y)
 stack(3, 5, SRC_X[0], rows_top + 3.0, SRC_X[1], rows_top + 4.0)
 
 # gate: metal4 run to the gap between the capacitors, then up to both plates
-gap_x = (cex_x + CEX_W + 0.6 + cin_x - 0.6) / 2
+gap_x = (cexsw_x + CEXSW_W + 0.6 + cin_x - 0.6) / 2
 stack(2, 4, GATE_X[0], rows_top + 1.5, GATE_X[1], rows_top + 2.3)
 box("metal4", GATE_X[0], rows_top + 1.5, gap_x + 0.5, rows_top + 2.3)
 box("metal4", gap_x - 1.0, rows_top + 1.5, gap_x + 1.0, cap_y + 8.0)
@@ -250,6 +314,7 @@ label("src", (SRC_X[0] + SRC_X[1]) / 2, rows_top, "metal3_text")
 label("out", (OUT_X[0] + OUT_X[1]) / 2, 2.0 + BAND_HIGH[0] + 0.4, "metal3_text")
 label("vcas", (VCAS_X[0] + VCAS_X[1]) / 2, 2.0, "metal2_text")
 label("vdd", (VDD_X[0] + VDD_X[1]) / 2, 2.0 + (BAR_HIGH[0] + BAR_HIGH[1]) / 2, "metal2_text")
+label("amplify", (AMPLIFY_X[0] + AMPLIFY_X[1]) / 2, 2.0, "metal2_text")
 label("pad", cin_x + CIN_W / 2, cap_y + CIN_L / 2, "topmetal1_text")
 
 layout.write(output)

@@ -17,9 +17,10 @@ replica = Mos("nmos", 2.5, top_n - 4.0, 12.0, 0.13, 3, "top")
 low = Mos("nmos", 6.0, top_n - 5.0, 10.0, 1.0, 2, "top")
 shunt = Mos("nmos", 10.5, top_n - 0.5, 0.5, 3.75, 1, "top")
 pulldown = Mos("nmos", 15.8, top_n - 1.0, 1.0, 0.13, 1, "top")
+cas_pulldown = Mos("nmos", 17.6, top_n - 2.0, 2.0, 0.13, 1, "top")
 
 # channel tracks
-track_xr, track_vcas, track_enb, track_vdd = 8.2, 8.8, 9.4, 10.0
+track_xr, track_vcas, track_enb, track_vdd, track_cas, track_bypass = 8.2, 8.8, 9.4, 10.0, 10.6, 11.2
 
 # m2r: drain on the gate bar, source strap to xr, dummy poly at each end tied to vss
 replica.dummies(replica.y - 0.9)
@@ -34,7 +35,7 @@ drop(1.75, replica.y + 1.0, track_xr)
 drop(replica.strip(2) + 0.25, replica.bar, track_vcas)
 
 # lower diode and shunt to vss
-for device, strips in ((low, (0, 2)), (shunt, (0,)), (pulldown, (0,))):
+for device, strips in ((low, (0, 2)), (shunt, (0,)), (pulldown, (0,)), (cas_pulldown, (0,))):
     for k in strips:
         box("metal1", device.strip(k) - 0.08, 0.5, device.strip(k) + 0.08, device.y + 0.1)
 low.extend(1, low.bar)
@@ -52,13 +53,30 @@ box("metal1", drain - 0.08, pulldown.y + 0.2, drain + 0.6, pulldown.y + 0.5)
 drop(drain + 0.5, pulldown.y + 0.2, track_vcas)
 drop(pulldown.centre(0), pulldown.bar, track_enb)
 
+# cas pull-down drain to cas, gate to bypass
+drain = cas_pulldown.strip(1)
+box("metal1", drain - 0.08, cas_pulldown.y + 0.2, drain + 0.6, cas_pulldown.y + 0.5)
+drop(drain + 0.5, cas_pulldown.y + 0.2, track_cas)
+drop(cas_pulldown.centre(0), cas_pulldown.bar, track_bypass)
+
 track(track_xr, 1.6, shunt.strip(1) + 0.65)
 
-# pmos switch in its vdd well
-bottom_p = 11.8
+# pmos switch and cas pass switch in one vdd well
+bottom_p = 13.0
 switch = Mos("pmos", 6.0, bottom_p, 10.0, 0.13, 2, "bottom")
 place("ntap1", {"w": "4u", "l": "1u"}, 5.4, bottom_p + 5.8)
-box("nwell", 5.0, bottom_p - 0.31, 10.0, bottom_p + 7.04)
+box("nwell", 2.3, bottom_p - 0.31, 10.0, bottom_p + 7.04)
+
+# pass switch: outer strips down to vcas, middle strip to cas, gate bar on top down its left side to bypass
+passgate = Mos("pmos", 3.0, bottom_p, 10.0, 0.13, 2, "top")
+for k, y in ((0, track_vcas), (1, track_cas), (2, track_vcas - 0.15)):
+    box("metal1", passgate.strip(k) - 0.08, y, passgate.strip(k) + 0.08, bottom_p + 2.5)
+for k, y in ((0, track_vcas), (1, track_cas)):
+    via1(passgate.strip(k), y)
+# the right strip joins m2r's vcas via on metal1, since a via of its own would sit 0.25 um from it
+box("metal1", replica.strip(2) + 0.25, track_vcas - 0.15, passgate.strip(2) + 0.08, track_vcas + 0.15)
+box("metal1", 2.4, passgate.bar - 0.13, passgate.centre(0), passgate.bar + 0.13)
+drop(2.5, passgate.bar, track_bypass)
 for k in (0, 2):
     switch.extend(k, bottom_p + 5.9)
 drop(switch.gate(0) + 0.3, switch.bar, track_enb)
@@ -76,15 +94,23 @@ place("rppd", {"w": "0.5u", "l": "16u", "b": "0"}, resistor_x, bottom_p + 2.75, 
 switch.strap((1,), bottom_p + 2.5, switch.strip(1), resistor_x - 0.28)
 via1(resistor_x - 0.28, bottom_p + 2.5)
 drop(resistor_x + 16.28, bottom_p + 2.5, track_vcas)
-track(track_vcas, replica.strip(2) + 0.1, 31.5)
 
 track(track_enb, switch.gate(0) + 0.15, pulldown.gate(0) + 0.25)
+track(track_cas, 1.7, 31.5)
+track(track_bypass, 2.35, cas_pulldown.centre(0) + 0.15)
 
-# decoupling capacitor above the band
-plate_y = 22.0
+# decoupling capacitor on cas above the band, hold capacitor on vcas to its right, their
+# bottom plates joined on metal5
+plate_y = 23.2
+hold_x = 65.0
 place("cmim", {"w": "61u", "l": "61u"}, 2.0, plate_y)
-top_plate(30.0, plate_y, track_vcas - 0.15)
-metal3_down(30.35, 31.5, track_vcas)
+top_plate(30.0, plate_y, track_cas - 0.15)
+metal3_down(30.35, 31.5, track_cas)
+place("cmim", {"w": "45u", "l": "45u"}, hold_x, plate_y)
+top_plate(hold_x + 1.0, plate_y, track_vcas - 0.15)
+metal3_down(hold_x + 1.35, hold_x + 2.5, track_vcas)
+track(track_vcas, passgate.strip(0) - 0.15, hold_x + 2.5)
+box("metal5", 63.0, plate_y + 10.0, hold_x, plate_y + 30.0)
 bottom_plate(0.4, plate_y, 0.1)
 substrate_down(0.4, 0.5)
 
@@ -92,5 +118,7 @@ substrate_down(0.4, 0.5)
 label("vss", 0.5, 0.5)
 label("vcas", 31.0, track_vcas, "metal2_text")
 label("enb", pulldown.gate(0), track_enb, "metal2_text")
+label("cas", 31.0, track_cas, "metal2_text")
+label("bypass", cas_pulldown.centre(0), track_bypass, "metal2_text")
 
 layout.write(output)

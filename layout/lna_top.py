@@ -114,7 +114,8 @@ def pcell(name, params, transformation):
 
 
 M1, M2, M3, M5, TM1 = 8, 10, 30, 67, 126
-core, bias_block, replica_block, tank_block = (Block(name) for name in ("lna_core", "lna_bias", "lna_replica", "lna_tank"))
+core, bias_block, replica_block, tank_block, bypass_block = (
+    Block(name) for name in ("lna_core", "lna_bias", "lna_replica", "lna_tank", "lna_bypass"))
 
 # placement: the core at the origin, its transistor rows along y = 0 to 23; the bias and
 # replica blocks mirrored below a 10 um channel, the tank 8 um right of the core
@@ -147,6 +148,7 @@ replica_block.place(db.DTrans(0, True, REPLICA_X, CHANNEL))
 
 # channel tracks
 ENB_Y, VCAS_Y, VDD_Y, VSS_Y = -2.0, -3.5, -7.0, -9.0
+CAS_Y, BYPASS_Y, AMPLIFY_Y = -4.25, -5.0, -5.75
 
 
 def riser3(x, y_from, y_to):
@@ -190,9 +192,12 @@ x, y = bias(*track_start(bias_gate))
 drop2(x, y)
 riser3(gate_x, y - 0.15, gate_y + 0.15)
 
-# vcas: the core's and the replica's vcas down and up to a channel track, which the bias
-# block's vcas joins from the left
-core_vcas = strip_end(core.port("vcas", M2)[0])
+# vcas: the replica's vcas up to a channel track, which the bias block's vcas joins from the
+# left; cas: m2's gate (the core's vcas port) down to a track of its own, which the replica's
+# switched side joins
+core_cas = strip_end(core.port("vcas", M2)[0])
+replica_cas = replica(*track_start(replica_block.port("cas", M2)[0]))
+risers_to_track([replica_cas, core_cas], CAS_Y)
 replica_vcas = replica(*track_start(replica_block.port("vcas", M2)[0]))
 # the bias block's vcas is its cascode's gate bar (0.26 um tall, below its label): one via1 on
 # the bar, whose length gives the enclosure, a metal2 tab long enough for the minimum area
@@ -200,7 +205,7 @@ bar, label_point = bias_block.port("vcas", M1)
 bias_vcas = bias(label_point.x, bar.bottom + 0.13)
 box("via1", bias_vcas[0] - 0.095, bias_vcas[1] - 0.095, bias_vcas[0] + 0.095, bias_vcas[1] + 0.095)
 box("metal2", bias_vcas[0] - 0.45, bias_vcas[1] - 0.15, bias_vcas[0] + 0.15, bias_vcas[1] + 0.15)
-risers_to_track([core_vcas, replica_vcas, bias_vcas], VCAS_Y)
+risers_to_track([replica_vcas, bias_vcas], VCAS_Y)
 
 # enb: the bias inverter's output to the replica's and the tank's enable gates
 enb_points = [bias(*track_start(bias_block.port("enb", M2)[0])),
@@ -277,6 +282,78 @@ PAD_X, PAD_Y = (plate.left + plate.right) / 2, plate.top + 10.36 + PAD_HALF
 pcell("bondpad", {"diameter": f"{2 * PAD_HALF:g}u", "shape": "square", "bottomMetal": "TM1"}, db.DTrans(PAD_X, PAD_Y))
 box("topmetal1", PAD_X - 13.5, plate.top - 1.64, PAD_X + 13.5, PAD_Y - PAD_HALF + 2.0)
 
+# bypass block right of the pad, 7 um above the tank: its active stays more than 11.2 um from
+# the pad (Pad.d1R), its pad landing meets the pad's plate on topmetal1, and its out strap drops
+# onto the tank's topmetal1 out bar
+BYPASS_X = PAD_X + PAD_HALF + 11.5
+BYPASS_BOTTOM = tank_block.bbox.top + 7.0
+bypass_block.place(db.DTrans(BYPASS_X, BYPASS_BOTTOM))
+
+
+def bypass(x, y):
+    return BYPASS_X + x, BYPASS_BOTTOM + y
+
+
+landing = bypass_block.port("pad", TM1)[0]
+x1, y1 = bypass(landing.left, landing.bottom)
+x2, y2 = bypass(landing.right, landing.top)
+box("topmetal1", PAD_X + PAD_HALF - 2.0, y1, x1 + 2.0, y2)
+strap = bypass_block.port("out", TM1)[0]
+x1, y1 = bypass(strap.left, strap.bottom)
+x2, _ = bypass(strap.right, strap.bottom)
+box("topmetal1", x1, out_bar.top - 2.0, x2, y1 + 1.0)
+
+# amplify, enb and bypass: metal4 columns right of the core from their channel tracks up past
+# the tank's top edge, then along metal4 to the block's pins; the leftmost column turns
+# highest and goes least far, so that no two cross
+columns = {"amplify": core.bbox.right + 0.6, "enb": core.bbox.right + 1.3, "bypass": core.bbox.right + 2.0}
+turns = {"amplify": tank_block.bbox.top + 3.15, "enb": tank_block.bbox.top + 2.35, "bypass": tank_block.bbox.top + 1.55}
+tracks = {"amplify": AMPLIFY_Y, "enb": ENB_Y, "bypass": BYPASS_Y}
+# the amplify track's label sits on its horizontal run, which the merged shape's box does not show
+point = bypass_block.port("amplify", M2)[1]
+targets = {"amplify": bypass(point.x + 0.2, point.y)}
+for name in ("enb", "bypass"):
+    pin = bypass_block.port(name, M3)[0]
+    targets[name] = bypass((pin.left + pin.right) / 2, pin.bottom + 0.3)
+for name, x in columns.items():
+    y = tracks[name]
+    stack("metal2", "metal4", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    box("metal4", x - 0.15, y - 0.25, x + 0.15, turns[name] + 0.15)
+    target_x, target_y = targets[name]
+    box("metal4", x - 0.15, turns[name] - 0.15, target_x + 0.15, turns[name] + 0.15)
+    box("metal4", target_x - 0.15, turns[name] - 0.15, target_x + 0.15, target_y + 0.25)
+    lower = "metal2" if name == "amplify" else "metal3"
+    stack(lower, "metal4", target_x - 0.15, target_y - 0.25, target_x + 0.15, target_y + 0.25)
+
+# amplify: the core's switch drive down to its track; bypass: the replica's switch drive up to
+# its track; both tracks run on to their columns (enb's track already passes there)
+x, y = strip_end(core.port("amplify", M2)[0])
+drop2(x, y)
+riser3(x, y + 0.15, AMPLIFY_Y - 0.15)
+drop2(x, AMPLIFY_Y)
+box("metal2", x - 0.15, AMPLIFY_Y - 0.15, columns["amplify"] + 0.15, AMPLIFY_Y + 0.15)
+x, y = replica(*track_start(replica_block.port("bypass", M2)[0]))
+drop2(x, y)
+riser3(x, y - 0.15, BYPASS_Y + 0.15)
+drop2(x, BYPASS_Y)
+box("metal2", x - 0.15, BYPASS_Y - 0.15, columns["bypass"] + 0.15, BYPASS_Y + 0.15)
+
+# the block's vss: its substrate tie up to metal5, along below the block and down onto a part
+# of the tank's vss plate that no island of the plate interrupts (tank x 80 to 88.5 at its top)
+x, y = bypass(36.0, 0.03)
+stack("metal1", "metal5", x, y, x + 2.0, y + 0.94)
+VSS_LEG = tank(80.5, 0)[0]
+box("metal5", x, y - 2.0, VSS_LEG + 2.0, y + 0.94)
+box("metal5", VSS_LEG, tank_block.bbox.top - 6.4, VSS_LEG + 2.0, y + 0.94)
+# the block's vdd: its well tie strap, extended right, up to metal5 and over onto the tank's
+# vdd island (tank x 91.2 to 114.9)
+x, y = bypass(39.0, 8.03)
+box("metal1", x, y, x + 4.0, y + 0.94)
+stack("metal1", "metal5", x + 2.0, y, x + 4.0, y + 0.94)
+VDD_LEG = tank(97.0, 0)[0]
+box("metal5", x + 2.0, y - 0.5, VDD_LEG + 2.0, y + 0.94)
+box("metal5", VDD_LEG, tank_block.bbox.top - 6.4, VDD_LEG + 2.0, y + 0.94)
+
 # 2 kV diode pair left of the pad, mirrored so that each pad comb faces the pad:
 # (x, y) of the cell goes to (ESD_X - x, y0 + y)
 ESD_X = PAD_X - PAD_HALF - 11.5   # the diodes' active stays 11.2 um from the pad (Pad.d1R)
@@ -327,6 +404,8 @@ label("out", "topmetal1", sum(OUT_X) / 2, OUT_Y + 10.0)
 for name in ("ibias", "en"):
     point = bias_block.port(name, M1)[1]
     label(name, "metal1", *bias(point.x, point.y))
+point = bypass_block.port("byp", M3)[1]
+label("byp", "metal3", *bypass(point.x, point.y))
 for name in ("tune0", "tune1", "tune2"):
     point = tank_block.port(name, M3)[1]
     label(name, "metal3", *tank(point.x, point.y))

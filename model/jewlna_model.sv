@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module jewlna_model #(
+module jewlna_model_path #(
   parameter real GAIN_DB = 26.0,
   parameter real PHASE_DEG = 0.0,
   parameter real NF_DB = 3.0,
@@ -88,5 +88,48 @@ module jewlna_model #(
       edges <= 0;
     end
   end
+
+endmodule
+
+module jewlna_model #(
+  parameter real GAIN_DB = 26.0,
+  parameter real PHASE_DEG = 0.0,
+  parameter real NF_DB = 3.0,
+  parameter real IP1DB_DBM = -20.0,
+  parameter real BYPASS_GAIN_DB = -6.0,
+  parameter real BYPASS_PHASE_DEG = 0.0,
+  parameter real BYPASS_NF_DB = 18.0,
+  parameter real BYPASS_IP1DB_DBM = 5.0,
+  parameter real SETTLE_NS = 100.0,
+  parameter real SAMPLE_NS = 1.0,
+  parameter int  SEED = 1
+) (
+  input  logic clk,
+  input  logic en,
+  input  logic byp,
+  input  real  in_i, in_q,
+  output real  out_i, out_q
+);
+
+  real amplifier_i, amplifier_q, bypass_i, bypass_q;
+
+  // one path is enabled at a time, so a change of byp stops the old path's output on the next
+  // edge and ramps the new one from zero with the enable's time constant
+  jewlna_model_path #(
+    .GAIN_DB(GAIN_DB), .PHASE_DEG(PHASE_DEG), .NF_DB(NF_DB), .IP1DB_DBM(IP1DB_DBM),
+    .SETTLE_NS(SETTLE_NS), .SAMPLE_NS(SAMPLE_NS), .SEED(SEED)
+  ) amplifier (
+    .clk, .en(en && !byp), .in_i, .in_q, .out_i(amplifier_i), .out_q(amplifier_q)
+  );
+
+  jewlna_model_path #(
+    .GAIN_DB(BYPASS_GAIN_DB), .PHASE_DEG(BYPASS_PHASE_DEG), .NF_DB(BYPASS_NF_DB),
+    .IP1DB_DBM(BYPASS_IP1DB_DBM), .SETTLE_NS(SETTLE_NS), .SAMPLE_NS(SAMPLE_NS), .SEED(SEED)
+  ) bypass (
+    .clk, .en(en && byp), .in_i, .in_q, .out_i(bypass_i), .out_q(bypass_q)
+  );
+
+  assign out_i = amplifier_i + bypass_i;
+  assign out_q = amplifier_q + bypass_q;
 
 endmodule

@@ -6,6 +6,10 @@ module jewlna_model_tb;
   localparam real PHASE_DEG = -61.3;
   localparam real NF_DB = 1.2;
   localparam real IP1DB_DBM = -17.5;
+  localparam real BYPASS_GAIN_DB = -6.4;
+  localparam real BYPASS_PHASE_DEG = 112.5;
+  localparam real BYPASS_NF_DB = 17.6;
+  localparam real BYPASS_IP1DB_DBM = 2.5;
   localparam real SETTLE_NS = 80.0;
   localparam real SAMPLE_NS = 0.5;
   localparam int  SEED = 20;
@@ -15,15 +19,6 @@ module jewlna_model_tb;
   localparam real T0 = 290.0;
   localparam real R0 = 50.0;
 
-  // expected figures
-  localparam real GAIN = 10.0 ** (GAIN_DB / 20.0);
-  localparam real NOISE_VARIANCE =
-    (10.0 ** (NF_DB / 10.0) - 1.0) * K_BOLTZMANN * T0 * R0 * 1.0e9 / SAMPLE_NS * GAIN * GAIN;
-  localparam real P1 = 1.0e-3 * 10.0 ** (IP1DB_DBM / 10.0);
-  localparam real C = (1.0 - 10.0 ** (-1.0 / 20.0)) / (2.0 * R0 * P1);
-  localparam real PEAK_DBM = 10.0 * $log10(1.0 / (3.0 * C) / (2.0 * R0) / 1.0e-3);
-  localparam real HELD_DB = 20.0 * $log10(GAIN * (2.0 / 3.0) * $sqrt(1.0 / (3.0 * C)));
-
   localparam int NOISE_SAMPLES = 20000;
   localparam int SETTLE_SAMPLES = $rtoi(SETTLE_NS / SAMPLE_NS + 0.5);
   localparam int EARLY_SAMPLES = $rtoi(0.9 * SETTLE_NS / SAMPLE_NS + 0.5);
@@ -31,6 +26,7 @@ module jewlna_model_tb;
 
   logic clk = 1'b0;
   logic en = 1'b0;
+  logic byp = 1'b0;
   real in_i = 0.0, in_q = 0.0;
   real out_i, out_q;
   real amplitude;
@@ -38,9 +34,11 @@ module jewlna_model_tb;
 
   jewlna_model #(
     .GAIN_DB(GAIN_DB), .PHASE_DEG(PHASE_DEG), .NF_DB(NF_DB), .IP1DB_DBM(IP1DB_DBM),
+    .BYPASS_GAIN_DB(BYPASS_GAIN_DB), .BYPASS_PHASE_DEG(BYPASS_PHASE_DEG),
+    .BYPASS_NF_DB(BYPASS_NF_DB), .BYPASS_IP1DB_DBM(BYPASS_IP1DB_DBM),
     .SETTLE_NS(SETTLE_NS), .SAMPLE_NS(SAMPLE_NS), .SEED(SEED)
   ) amp (
-    .clk, .en, .in_i, .in_q, .out_i, .out_q
+    .clk, .en, .byp, .in_i, .in_q, .out_i, .out_q
   );
 
   always #(SAMPLE_NS / 2.0) clk = ~clk;
@@ -97,8 +95,27 @@ module jewlna_model_tb;
     if (phase < -180.0) phase += 360.0;
   endtask
 
-  function automatic real cubic_db(input real power_dbm);
-    return 20.0 * $log10(1.0 - C * 2.0 * R0 * 1.0e-3 * 10.0 ** (power_dbm / 10.0));
+  // expected figures of a mode
+  function automatic real coefficient(input real p1db_dbm);
+    return (1.0 - 10.0 ** (-1.0 / 20.0)) / (2.0 * R0 * 1.0e-3 * 10.0 ** (p1db_dbm / 10.0));
+  endfunction
+
+  function automatic real cubic_db(input real power_dbm, input real p1db_dbm);
+    return 20.0 * $log10(1.0 - coefficient(p1db_dbm) * 2.0 * R0 * 1.0e-3 * 10.0 ** (power_dbm / 10.0));
+  endfunction
+
+  function automatic real noise_variance(input real gain_db, input real nf_db);
+    return (10.0 ** (nf_db / 10.0) - 1.0) * K_BOLTZMANN * T0 * R0 * 1.0e9 / SAMPLE_NS
+           * 10.0 ** (gain_db / 10.0);
+  endfunction
+
+  // input where the cubic peaks, and the output level held beyond it
+  function automatic real peak_dbm(input real p1db_dbm);
+    return 10.0 * $log10(1.0 / (3.0 * coefficient(p1db_dbm)) / (2.0 * R0) / 1.0e-3);
+  endfunction
+
+  function automatic real held_db(input real gain_db, input real p1db_dbm);
+    return gain_db + 20.0 * $log10((2.0 / 3.0) * $sqrt(1.0 / (3.0 * coefficient(p1db_dbm))));
   endfunction
 
   // no x, nan or infinity on any sample, read before the model updates it
@@ -113,28 +130,23 @@ module jewlna_model_tb;
 
   real ramp_i [0:RAMP_SAMPLES];
   real ramp_q [0:RAMP_SAMPLES];
-  real final_i, final_q, error, early_error, settle_error, late_error;
-  real gain_db, phase, variance_i, variance_q, covariance;
-  int nonzero;
 
-  initial begin
-    // disabled
-    if (out_i != 0.0 || out_q != 0.0)
-      fail("output at time zero");
-    drive(-20.0, 35.0);
-    nonzero = 0;
-    repeat (20) begin
+  // every output zero for count samples
+  task automatic silent(input string name, input int count, input string message);
+    int nonzero = 0;
+    repeat (count) begin
       @(negedge clk);
       if (out_i != 0.0 || out_q != 0.0)
         nonzero++;
     end
-    $display("disabled: %0d nonzero outputs of 20", nonzero);
+    $display("%s: %0d nonzero outputs of %0d", name, nonzero, count);
     if (nonzero != 0)
-      fail("disabled output");
+      fail(message);
+  endtask
 
-    // settling after enable
-    @(negedge clk);
-    en = 1'b1;
+  // the output from the next edge on against where it settles, after en or byp changes
+  task automatic settle(input string name, input string first_edge);
+    real final_i, final_q, error, early_error, settle_error, late_error;
     for (int n = 0; n <= RAMP_SAMPLES; n++) begin
       @(negedge clk);
       ramp_i[n] = out_i;
@@ -151,21 +163,28 @@ module jewlna_model_tb;
       if (n == SETTLE_SAMPLES) settle_error = error;
       if (n >= SETTLE_SAMPLES && error > late_error) late_error = error;
     end
-    $display("settling: error at least %.2f%% up to %.1f ns, %.2f%% at %.1f ns, at most %.2f%% after",
-             100.0 * early_error, EARLY_SAMPLES * SAMPLE_NS, 100.0 * settle_error,
+    $display("%s: error at least %.2f%% up to %.1f ns, %.2f%% at %.1f ns, at most %.2f%% after",
+             name, 100.0 * early_error, EARLY_SAMPLES * SAMPLE_NS, 100.0 * settle_error,
              SETTLE_SAMPLES * SAMPLE_NS, 100.0 * late_error);
     if (!(early_error > 0.1))
-      fail("settling too early");
+      fail({name, " too early"});
     // the error crosses 10% exactly at SETTLE_NS, so 0.2 points are allowed for the noise
     if (!(settle_error <= 0.102 && late_error <= 0.102))
-      fail("settling too late");
+      fail({name, " too late"});
     if (!(ramp_i[0] == 0.0 && ramp_q[0] == 0.0))
-      fail("output on the first enabled edge");
+      fail(first_edge);
+  endtask
+
+  // gain, phase, noise and compression of the enabled mode
+  task automatic mode(input string prefix, input real small_dbm, input real gain_db,
+                      input real phase_deg, input real nf_db, input real p1db_dbm);
+    real measured, phase, variance_i, variance_q, covariance, expected;
 
     // small-signal gain and phase
-    measure(-50.0, 35.0, 4000, gain_db, phase);
-    check("gain at -50 dBm", gain_db, GAIN_DB + cubic_db(-50.0), 0.01, " dB");
-    check("phase at -50 dBm", phase, PHASE_DEG, 0.1, " deg");
+    measure(small_dbm, 35.0, 4000, measured, phase);
+    check($sformatf("%sgain at %.0f dBm", prefix, small_dbm), measured,
+          gain_db + cubic_db(small_dbm, p1db_dbm), 0.01, " dB");
+    check($sformatf("%sphase at %.0f dBm", prefix, small_dbm), phase, phase_deg, 0.1, " deg");
 
     // output noise with no input
     @(negedge clk);
@@ -180,40 +199,83 @@ module jewlna_model_tb;
       variance_q += out_q * out_q / NOISE_SAMPLES;
       covariance += out_i * out_q / NOISE_SAMPLES;
     end
+    expected = noise_variance(gain_db, nf_db);
     // a variance from 20000 samples scatters by sqrt(2/20000) = 1%, so 3% is three of those
-    check("noise variance i / expected", variance_i / NOISE_VARIANCE, 1.0, 0.03, "");
-    check("noise variance q / expected", variance_q / NOISE_VARIANCE, 1.0, 0.03, "");
-    check("noise correlation i q", covariance / NOISE_VARIANCE, 0.0, 0.03, "");
+    check({prefix, "noise variance i / expected"}, variance_i / expected, 1.0, 0.03, "");
+    check({prefix, "noise variance q / expected"}, variance_q / expected, 1.0, 0.03, "");
+    check({prefix, "noise correlation i q"}, covariance / expected, 0.0, 0.03, "");
 
     // compression against the cubic
-    measure(IP1DB_DBM, 35.0, 1000, gain_db, phase);
-    check("gain drop at the 1 dB point", GAIN_DB - gain_db, 1.0, 0.01, " dB");
-    measure(IP1DB_DBM - 6.0, 35.0, 1000, gain_db, phase);
-    check("gain drop 6 dB below", GAIN_DB - gain_db, -cubic_db(IP1DB_DBM - 6.0), 0.01, " dB");
-    measure(IP1DB_DBM + 3.0, 35.0, 1000, gain_db, phase);
-    check("gain drop 3 dB above", GAIN_DB - gain_db, -cubic_db(IP1DB_DBM + 3.0), 0.01, " dB");
-    check("phase 3 dB above", phase, PHASE_DEG, 0.1, " deg");
-    measure(PEAK_DBM + 2.0, 35.0, 1000, gain_db, phase);
-    check("held output 2 dB past the peak", gain_db + 20.0 * $log10(amplitude), HELD_DB, 0.01,
-          " dBV");
-    check("held phase 2 dB past the peak", phase, PHASE_DEG, 0.1, " deg");
-    measure(PEAK_DBM + 12.0, -120.0, 1000, gain_db, phase);
-    check("held output 12 dB past the peak", gain_db + 20.0 * $log10(amplitude), HELD_DB, 0.01,
-          " dBV");
-    check("held phase 12 dB past the peak", phase, PHASE_DEG, 0.1, " deg");
+    measure(p1db_dbm, 35.0, 1000, measured, phase);
+    check({prefix, "gain drop at the 1 dB point"}, gain_db - measured, 1.0, 0.01, " dB");
+    measure(p1db_dbm - 6.0, 35.0, 1000, measured, phase);
+    check({prefix, "gain drop 6 dB below"}, gain_db - measured, -cubic_db(p1db_dbm - 6.0, p1db_dbm),
+          0.01, " dB");
+    measure(p1db_dbm + 3.0, 35.0, 1000, measured, phase);
+    check({prefix, "gain drop 3 dB above"}, gain_db - measured, -cubic_db(p1db_dbm + 3.0, p1db_dbm),
+          0.01, " dB");
+    check({prefix, "phase 3 dB above"}, phase, phase_deg, 0.1, " deg");
+    measure(peak_dbm(p1db_dbm) + 2.0, 35.0, 1000, measured, phase);
+    check({prefix, "held output 2 dB past the peak"}, measured + 20.0 * $log10(amplitude),
+          held_db(gain_db, p1db_dbm), 0.01, " dBV");
+    check({prefix, "held phase 2 dB past the peak"}, phase, phase_deg, 0.1, " deg");
+    measure(peak_dbm(p1db_dbm) + 12.0, -120.0, 1000, measured, phase);
+    check({prefix, "held output 12 dB past the peak"}, measured + 20.0 * $log10(amplitude),
+          held_db(gain_db, p1db_dbm), 0.01, " dBV");
+    check({prefix, "held phase 12 dB past the peak"}, phase, phase_deg, 0.1, " deg");
+  endtask
+
+  real gain_db, phase;
+
+  initial begin
+    // disabled in both modes
+    if (out_i != 0.0 || out_q != 0.0)
+      fail("output at time zero");
+    drive(-20.0, 35.0);
+    silent("disabled", 20, "disabled output");
+    byp = 1'b1;
+    silent("disabled in bypass", 20, "disabled output in bypass");
+    byp = 1'b0;
+
+    // settling after enable
+    @(negedge clk);
+    en = 1'b1;
+    settle("settling", "output on the first enabled edge");
+
+    mode("", -50.0, GAIN_DB, PHASE_DEG, NF_DB, IP1DB_DBM);
 
     // disabled again
     drive(-20.0, 35.0);
     en = 1'b0;
-    nonzero = 0;
-    repeat (50) begin
-      @(negedge clk);
-      if (out_i != 0.0 || out_q != 0.0)
-        nonzero++;
-    end
-    $display("disabled again: %0d nonzero outputs of 50", nonzero);
-    if (nonzero != 0)
-      fail("output after enable falls");
+    silent("disabled again", 50, "output after enable falls");
+
+    // enabled in bypass, driven hard so that the noise stays far below the 10% settling mark
+    drive(0.0, 35.0);
+    byp = 1'b1;
+    en = 1'b1;
+    settle("settling in bypass", "output on the first enabled edge in bypass");
+    mode("bypass ", -30.0, BYPASS_GAIN_DB, BYPASS_PHASE_DEG, BYPASS_NF_DB, BYPASS_IP1DB_DBM);
+
+    // out of bypass and back
+    drive(0.0, 35.0);
+    byp = 1'b0;
+    settle("settling after byp falls", "output on the first edge after byp falls");
+    measure(-50.0, 35.0, 4000, gain_db, phase);
+    check("gain after byp falls", gain_db, GAIN_DB + cubic_db(-50.0, IP1DB_DBM), 0.01, " dB");
+    check("phase after byp falls", phase, PHASE_DEG, 0.1, " deg");
+
+    drive(0.0, 35.0);
+    byp = 1'b1;
+    settle("settling after byp rises", "output on the first edge after byp rises");
+    measure(-30.0, 35.0, 4000, gain_db, phase);
+    check("bypass gain after byp rises", gain_db,
+          BYPASS_GAIN_DB + cubic_db(-30.0, BYPASS_IP1DB_DBM), 0.01, " dB");
+    check("bypass phase after byp rises", phase, BYPASS_PHASE_DEG, 0.1, " deg");
+
+    // disabled from bypass
+    drive(-20.0, 35.0);
+    en = 1'b0;
+    silent("disabled again in bypass", 50, "output after enable falls in bypass");
 
     $display("finite: %0d samples without x, nan or infinity", finite_samples);
     $display("jewlna_model_tb: PASS");

@@ -19,6 +19,7 @@ EXPECTED_FAILURE = {
     "model_swapped_outputs": "phase at -50 dBm",
     "model_settle_tau": "settling too early",
     "model_disable_hold": "output after enable falls",
+    "model_bypass_gain": "bypass gain at -30 dBm",
 }
 
 KNOWN = {
@@ -26,12 +27,21 @@ KNOWN = {
     "PHASE_DEG": -47.0,
     "NF_DB": 2.5,
     "IP1DB_DBM": -16.0,
+    "BYPASS_GAIN_DB": -5.8,
+    "BYPASS_PHASE_DEG": 131.0,
+    "BYPASS_NF_DB": 18.5,
+    "BYPASS_IP1DB_DBM": 3.5,
     "SETTLE_NS": 60.0,
     "SAMPLE_NS": 0.4,
     "SEED": 3,
 }
 
-FIGURES = ("gain_db", "phase_deg", "p1db_dbm")
+FIGURES = ("gain_db", "phase_deg", "p1db_dbm", "iip3_dbm",
+           "bypass_gain_db", "bypass_phase_deg", "bypass_p1db_dbm", "bypass_iip3_dbm")
+
+# a cubic's intercept lies 9.64 dB above its 1 dB point, read here where the fundamental is
+# down 0.09 dB, which lowers it by 0.05 dB
+CUBIC_IIP3_ABOVE_P1DB = -10.0 * math.log10(1.0 - 10.0 ** (-1.0 / 20.0)) - 0.045
 
 
 class SimulationError(Exception):
@@ -117,6 +127,11 @@ def test_meas_known_parameters(tmp_path):
     assert figures["gain_db"] == pytest.approx(KNOWN["GAIN_DB"], abs=0.02)
     assert figures["phase_deg"] == pytest.approx(KNOWN["PHASE_DEG"], abs=0.1)
     assert figures["p1db_dbm"] == pytest.approx(KNOWN["IP1DB_DBM"], abs=0.1)
+    assert figures["iip3_dbm"] == pytest.approx(KNOWN["IP1DB_DBM"] + CUBIC_IIP3_ABOVE_P1DB, abs=0.1)
+    assert figures["bypass_gain_db"] == pytest.approx(KNOWN["BYPASS_GAIN_DB"], abs=0.02)
+    assert figures["bypass_phase_deg"] == pytest.approx(KNOWN["BYPASS_PHASE_DEG"], abs=0.1)
+    assert figures["bypass_p1db_dbm"] == pytest.approx(KNOWN["BYPASS_IP1DB_DBM"], abs=0.1)
+    assert figures["bypass_iip3_dbm"] == pytest.approx(KNOWN["BYPASS_IP1DB_DBM"] + CUBIC_IIP3_ABOVE_P1DB, abs=0.1)
 
 
 @pytest.mark.parametrize("gain", ["nan", "inf", "0.0/0.0", "25.3dB"])
@@ -130,11 +145,28 @@ def test_meas_without_p1db_fails(tmp_path):
         measure(tmp_path, {**KNOWN, "IP1DB_DBM": 40.0})
 
 
+def test_meas_without_bypass_p1db_fails(tmp_path):
+    with pytest.raises(SimulationError, match="vvp exit"):
+        measure(tmp_path, {**KNOWN, "BYPASS_IP1DB_DBM": 40.0})
+
+
+GOOD_FIGURES = (
+    "gain_db = 25.3\nphase_deg = -47.0\np1db_dbm = -16.0\niip3_dbm = -6.4\n"
+    "bypass_gain_db = -5.8\nbypass_phase_deg = 131.0\nbypass_p1db_dbm = 3.5\nbypass_iip3_dbm = 13.1\n"
+)
+
+
+def test_good_figures_parse():
+    assert parse_figures(GOOD_FIGURES)["bypass_iip3_dbm"] == 13.1
+
+
 @pytest.mark.parametrize("text", [
     "gain_db = 25.3\nphase_deg = -47.0\n",
-    "gain_db = 25.3\nphase_deg = -47.0\np1db_dbm = -16.0\np1db_dbm = -16.1\n",
-    "gain_db = 25.3\nphase_deg = -47.0\np1db_dbm = -16.0 dBm\n",
-    "gain_db = nan\nphase_deg = -47.0\np1db_dbm = -16.0\n",
+    GOOD_FIGURES.replace("bypass_iip3_dbm = 13.1\n", ""),
+    GOOD_FIGURES + "p1db_dbm = -16.1\n",
+    GOOD_FIGURES.replace("p1db_dbm = -16.0", "p1db_dbm = -16.0 dBm"),
+    GOOD_FIGURES.replace("gain_db = 25.3", "gain_db = nan"),
+    GOOD_FIGURES.replace("bypass_p1db_dbm = 3.5", "bypass_p1db_dbm = inf"),
 ])
 def test_bad_figures_fail(text):
     with pytest.raises(SimulationError):

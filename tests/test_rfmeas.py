@@ -1145,3 +1145,73 @@ def test_sweep_cex_fails_without_zin(tmp_path):
     result, _ = run_cli("sweep_cex", tmp_path)
     assert result.returncode == 1
     assert "no column 'zin'" in result.stderr
+
+
+# mode change
+
+MODE_F0 = 2.45e9
+MODE_RISE, MODE_FALL, MODE_END = 60e-9, 260e-9, 1.36e-6
+
+
+def write_mode_run(folder, to_bypass_tau, to_amplifier_tau, amplifier=10.0, bypass=0.5):
+    """A tone whose gain (amplitude ratio to the available source voltage) steps exponentially
+    from the amplifier's to the bypass's at MODE_RISE and back at MODE_FALL."""
+    time = np.arange(0.0, MODE_END + 5e-12, 10e-12)
+    gain = np.full_like(time, amplifier)
+    down = (time >= MODE_RISE) & (time < MODE_FALL)
+    gain[down] = bypass + (amplifier - bypass) * np.exp(-(time[down] - MODE_RISE) / to_bypass_tau)
+    up = time >= MODE_FALL
+    start = gain[down][-1]
+    gain[up] = amplifier + (start - amplifier) * np.exp(-(time[up] - MODE_FALL) / to_amplifier_tau)
+    source = 0.02 * np.sin(2 * np.pi * MODE_F0 * time)
+    output = gain * 0.01 * np.sin(2 * np.pi * MODE_F0 * time)
+    write_table(folder / "mode.dat", ["time", "v(src)", "v(mg)"], [time, source, output])
+    (folder / "mode.txt").write_text(f"f0 = {MODE_F0}\nt_rise = {MODE_RISE}\nt_fall = {MODE_FALL}\nt_end = {MODE_END}\n")
+
+
+def mode_figures(folder):
+    return dict(rfmeas.measure_mode_change(folder))
+
+
+def test_mode_change_known_answer(tmp_path):
+    # back to the amplifier: within 1 dB of 20 dB once 10 - 9.5 exp(-t/tau) reaches 10^(19/20)
+    write_mode_run(tmp_path, 2e-9, 100e-9)
+    figures = mode_figures(tmp_path)
+    expected_ns = 100.0 * math.log(9.5 / (10.0 - 10.0 ** (19.0 / 20.0)))
+    window_ns = 10 / MODE_F0 * 1e9
+    assert abs(figures["to_amplifier_ns"] - expected_ns) <= window_ns
+    assert figures["to_amplifier_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["to_bypass_gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["mode_change_ns"] == figures["to_amplifier_ns"]
+
+
+@pytest.mark.parametrize("slow_edge", ["to_bypass", "to_amplifier"])
+def test_mode_change_takes_the_slower_edge_in_both_orders(tmp_path, slow_edge):
+    taus = {"to_bypass": 1e-9, "to_amplifier": 1e-9}
+    taus[slow_edge] = 15e-9
+    write_mode_run(tmp_path, taus["to_bypass"], taus["to_amplifier"])
+    figures = mode_figures(tmp_path)
+    other = "to_amplifier" if slow_edge == "to_bypass" else "to_bypass"
+    assert figures[slow_edge + "_ns"] > 3 * figures[other + "_ns"]
+    assert figures["mode_change_ns"] == figures[slow_edge + "_ns"]
+
+
+def test_mode_change_fails_when_the_gain_never_settles(tmp_path):
+    # a time constant of 2 us leaves the gain moving at the end of the run
+    write_mode_run(tmp_path, 2e-9, 2e-6)
+    with pytest.raises(rfmeas.MeasureError, match="still moves"):
+        mode_figures(tmp_path)
+
+
+def test_mode_change_fails_on_missing_or_garbled_input(tmp_path):
+    write_mode_run(tmp_path, 2e-9, 50e-9)
+    (tmp_path / "mode.txt").write_text(f"f0 = {MODE_F0}\nt_rise = {MODE_RISE}\nt_fall = oops\nt_end = {MODE_END}\n")
+    with pytest.raises(rfmeas.MeasureError):
+        mode_figures(tmp_path)
+    (tmp_path / "mode.txt").write_text(f"f0 = {MODE_F0}\nt_rise = {MODE_FALL}\nt_fall = {MODE_RISE}\nt_end = {MODE_END}\n")
+    with pytest.raises(rfmeas.MeasureError, match="in order"):
+        mode_figures(tmp_path)
+    (tmp_path / "mode.dat").unlink()
+    (tmp_path / "mode.txt").write_text(f"f0 = {MODE_F0}\nt_rise = {MODE_RISE}\nt_fall = {MODE_FALL}\nt_end = {MODE_END}\n")
+    with pytest.raises(rfmeas.MeasureError, match="missing"):
+        mode_figures(tmp_path)

@@ -34,6 +34,12 @@ IM3_SLOPE = (2.5, 3.5)
 # largest usable input of a Bluetooth LE receiver, where device voltages are printed too
 STRONG_INPUT_DBM = -10.0
 
+# mode change: gain over windows of whole periods after each byp edge, settled within 1 dB
+MODE_WINDOW_PERIODS = 10
+MODE_BAND_DB = 1.0
+MODE_FINAL_S = 50e-9
+MODE_FLAT_DB = 0.1
+
 
 class MeasureError(Exception):
     pass
@@ -397,6 +403,43 @@ def tone_gain_db(source, output):
     return db20(abs(output) / (abs(source) / 2.0))
 
 
+def gain_track(time, source, output, frequency, t_from, t_to, periods=MODE_WINDOW_PERIODS):
+    """Gain in dB over consecutive windows of whole periods from t_from, with each window's end."""
+    length = periods / frequency
+    count = int((t_to - t_from) / length + 1e-9)
+    if count < 2:
+        raise MeasureError(f"{t_from:.6g} to {t_to:.6g} s holds fewer than two windows of {periods} periods")
+    ends, gains = [], []
+    for window in range(count):
+        start = t_from + window * length
+        stop = start + length
+        tone_source = tone_phasors(time, source, [frequency], start, stop)[0]
+        tone_output = tone_phasors(time, output, [frequency], start, stop)[0]
+        ends.append(stop)
+        gains.append(tone_gain_db(tone_source, tone_output))
+    return np.array(ends), np.array(gains)
+
+
+def settle_time(ends, gains, edge, final_from, band_db=MODE_BAND_DB, flat_db=MODE_FLAT_DB):
+    """Time from the edge to the end of the last window outside band_db of the final gain, which is
+    the mean of the windows that end after final_from. One window is the shortest time it can give."""
+    ends = np.asarray(ends, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    after = ends > edge
+    if not np.any(after):
+        raise MeasureError(f"no window ends after the edge at {edge:.6g} s")
+    final = after & (ends > final_from)
+    if np.count_nonzero(final) < 2:
+        raise MeasureError(f"fewer than two windows end after {final_from:.6g} s")
+    if np.ptp(gains[final]) > flat_db:
+        raise MeasureError(f"the gain still moves by {np.ptp(gains[final]):.3f} dB at the end of the interval "
+                           f"after {edge:.6g} s")
+    level = float(np.mean(gains[final]))
+    outside = after & (np.abs(gains - level) > band_db)
+    last = float(np.max(ends[outside])) if np.any(outside) else float(np.min(ends[after]))
+    return last - edge, level
+
+
 def compression_point(pin_dbm, gain_db):
     """Input 1 dB compression point and small-signal gain from a level sweep."""
     order = np.argsort(pin_dbm)
@@ -694,6 +737,27 @@ def measure_p1db(folder):
     return figures
 
 
+def measure_mode_change(folder):
+    folder = Path(folder)
+    settings = read_settings(folder / "mode.txt", ("f0", "t_rise", "t_fall", "t_end"))
+    f0, rise, fall, end = settings["f0"], settings["t_rise"], settings["t_fall"], settings["t_end"]
+    if not 0 < rise < fall < end:
+        raise MeasureError(f"{folder / 'mode.txt'}: edges at {rise:.6g} and {fall:.6g} s do not lie in order before {end:.6g} s")
+    table = read_table(folder / "mode.dat")
+    time = table.scale("time")
+    source, output = table.real("v(src)"), table.real("v(mg)")
+    figures = []
+    for name, edge, stop in (("to_bypass", rise, fall), ("to_amplifier", fall, end)):
+        try:
+            ends, gains = gain_track(time, source, output, f0, edge, stop)
+            settle, level = settle_time(ends, gains, edge, stop - MODE_FINAL_S)
+        except MeasureError as error:
+            raise MeasureError(f"{table.path}, {name.replace('_', ' ')}: {error}") from None
+        figures += [(f"{name}_ns", settle * 1e9), (f"{name}_gain_db", level)]
+    figures.append(("mode_change_ns", max(figures[0][1], figures[2][1])))
+    return figures
+
+
 def measure_iip3(folder):
     folder = Path(folder)
     settings = read_settings(folder / "iip3.txt", ("f1", "f2", "t_start", "t_stop"))
@@ -842,6 +906,7 @@ COMMANDS = {
     "tone": measure_tone,
     "p1db": measure_p1db,
     "iip3": measure_iip3,
+    "mode_change": measure_mode_change,
     "gmid": measure_gmid,
     "breakdown": measure_breakdown,
     "sweep_bias": measure_sweep_bias,
