@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 MAIN := signoff/jewlna.toml
-BENCHES := rf noise function p1db iip3
+BENCHES := rf noise function p1db iip3 rf_bypass noise_bypass p1db_bypass mode_change
 BLOCKS := lna_core lna_bias lna_replica lna_tank lna_bypass
 RF_BLOCKS := lna_core lna_tank lna_bypass
 TOP := lna_top
@@ -16,7 +16,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: touchstone all test signoff ci gmid blocks gds extracted rules breakdown images model datasheet clean
 
-all:
+all: gds extracted
 	$(SIGNOFF) sim $(MAIN) $(BENCHES) --corner tt --samples 0 --out build/signoff/typical
 	cat build/signoff/typical/spec/table.md
 

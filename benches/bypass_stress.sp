@@ -47,7 +47,6 @@ let cexb = v({$top}.xcore_cexb)
 let cexgate = v({$top}.xcore_cexgate)
 let near = v({$top}.xbypass_near)
 let middle = v({$top}.xbypass_middle)
-let far = v({$top}.xbypass_far)
 let tap = v({$top}.xbypass_tap)
 let gate1 = v({$top}.xbypass_gate1)
 let gate2 = v({$top}.xbypass_gate2)
@@ -66,8 +65,8 @@ let m1_v = max(vecmax(abs(gate - x)), max(vecmax(abs(gate - src)), vecmax(abs(x 
 let cex_switch_v = max(vecmax(abs(cexgate - cexb)), max(vecmax(abs(cexgate - src)), max(vecmax(abs(cexgate)), vecmax(abs(cexb - src)))))
 let series1_v = max(vecmax(abs(gate1 - near)), max(vecmax(abs(gate1 - middle)), vecmax(abs(near - middle))))
 let shunt_v = max(vecmax(abs(gshunt - middle)), max(vecmax(abs(gshunt)), vecmax(abs(middle))))
-let series2_v = max(vecmax(abs(gate2 - far)), max(vecmax(abs(gate2 - tap)), vecmax(abs(far - tap))))
-let match_v = max(vecmax(abs(gmatch - pad)), max(vecmax(abs(gmatch - load)), vecmax(abs(pad - load))))
+let series2_v = max(vecmax(abs(gate2 - middle)), max(vecmax(abs(gate2 - tap)), vecmax(abs(middle - tap))))
+let match_v = max(vecmax(abs(gmatch - load)), max(vecmax(abs(gmatch)), vecmax(abs(load))))
 let pulldown_gate_v = max(vecmax(abs(enb - gate)), max(vecmax(abs(enb)), vecmax(abs(gate))))
 let boost_v = max(vecmax(abs(late - gate)), max(vecmax(abs(late - ref)), max(vecmax(abs(late - supply_v)), vecmax(abs(gate - ref)))))
 let pulldown_ref_v = max(vecmax(abs(enb - ref)), max(vecmax(abs(enb)), vecmax(abs(ref))))
@@ -76,14 +75,13 @@ let peak_bypass_v = max(m1_v, max(cex_switch_v, max(series1_v, max(shunt_v, max(
 print m1_v cex_switch_v series1_v shunt_v series2_v match_v pulldown_gate_v boost_v pulldown_ref_v m2_v
 print peak_bypass_v
 
-* gate to bulk of the switches that are on, printed only
+* gate to bulk of the series switches, printed only
 let series1_gb_v = vecmax(abs(gate1))
 let series2_gb_v = vecmax(abs(gate2))
-let match_gb_v = vecmax(abs(gmatch))
-print series1_gb_v series2_gb_v match_gb_v
+print series1_gb_v series2_gb_v
 
 * forward bias: n+ nodes below the substrate, the boost pmos's p+ drain above its well (ref)
-let nplus_low = min(vecmin(pad), min(vecmin(near), min(vecmin(middle), min(vecmin(far), min(vecmin(tap), min(vecmin(load), min(vecmin(cexb), min(vecmin(src), min(vecmin(x), min(vecmin(gate), vecmin(ref)))))))))))
+let nplus_low = min(vecmin(pad), min(vecmin(near), min(vecmin(middle), min(vecmin(tap), min(vecmin(load), min(vecmin(cexb), min(vecmin(src), min(vecmin(x), min(vecmin(gate), vecmin(ref))))))))))
 let pad_forward_v = max(0, -vecmin(pad))
 let nplus_forward_v = max(0, -nplus_low)
 let pplus_forward_v = max(0, vecmax(gate - ref))

@@ -23,6 +23,11 @@ while code_try < 8
   destroy
   let code_try = code_try + 1
 end
+* a source with no ac value gives no gain at any code, which must not pass as code 0
+if code_gain <= 0
+  echo "error: the code loop found no gain at 2.44 GHz"
+  quit 1
+end
 let code_b0 = code_best - 2*floor(code_best/2)
 let code_b1 = floor(code_best/2) - 2*floor(code_best/4)
 let code_b2 = floor(code_best/4)

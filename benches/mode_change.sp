@@ -2,9 +2,11 @@ mode_change: jewlna with a -30 dBm tone while byp rises and falls
 .include fixture.sp
 .include ../ip/lna.sp
 .csparam supply = {vdd}
-.param t_rise = 40n
-.param t_fall = 200n
-.param t_end = 1.3u
+* the return to the amplifier is read over 300 ns, so a settling beyond about 250 ns fails the
+* measurement (gain still moving) rather than passing the 1 us row; this keeps the run near 2 minutes
+.param t_rise = 20n
+.param t_fall = 120n
+.param t_end = 420n
 .csparam trise = {t_rise}
 .csparam tfall = {t_fall}
 .csparam tend = {t_end}
@@ -15,7 +17,7 @@ xibias ibias_source bias_supply 0 bias_source
 vpin ibias_source ibias 0
 
 * -30 dBm available from 50 ohm is 20 mV peak of emf
-vsrc src 0 dc 0 sin(0 20m 2.45g 0)
+vsrc src 0 dc 0 ac 1 sin(0 20m 2.45g 0)
 rsrc src rf 50
 xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}

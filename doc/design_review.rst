@@ -283,3 +283,138 @@ core built from the plan's figures.
      - minor
      - The 1 uA limit is the project's own off_current row, and the gating is justified by it.
      - off_current and off_current_hot rows.
+
+Revision 3: the bypass gain step
+--------------------------------
+
+The plan's third revision adds a bypass mode for strong signals, selected by ``byp``, and rows
+over mismatch for the bias. It was read by one reviewer who had no part in it and worked cases by
+hand. The table also holds the findings that were read in the release's netlists and runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Pulling vcas low in bypass cuts M3c, whose gate is on vcas, so the bias source's 200 uA has
+       no path, the pin and M1's gate rise toward VDD, and the return through Rg takes 1.2 to
+       1.4 us against the 1 us row.
+     - serious
+     - The bias stays on en alone. Only M2's gate is switched: a PMOS pass from vcas in the
+       replica block, a pull-down on M2's side, and the 5.6 pF decoupling on M2's side. A 3 pF
+       hold stays on vcas, so that M3c's gate sags by about 0.2 V when M2's side is recharged.
+     - mode_change row at every corner (mode_change bench), which also prints the bias pin
+       voltage in bypass.
+   * - B2
+     - Turning the core's bias off in bypass puts the gate pull-down on while M1's gate swings
+       about 0.6 V around 0 V at 0 dBm.
+     - serious
+     - M1's gate keeps its bias in bypass. The stress row covers every device on the pad, gate and
+       path nodes, the bias block's pull-downs and its fast-start switch among them, and the
+       0 dBm run prints the forward current of the junctions that the swing reaches.
+     - bypass_stress row at tt, ff_cold and ss_cold at 1.32 V (bypass_stress bench).
+   * - B3
+     - A series switch whose gate is held at VDD over a channel that swings with the pad sees
+       2.0 V from gate to channel at 1.32 V, and keeps only 0.38 V of drive at 1.08 V.
+     - serious
+     - Every bypass switch gate is fed through 50 kOhm of rppd with no decoupling. The attenuator
+       sits on the pad side of the series switches and the match switch at the ground end of its
+       resistor, so the switches see a fraction of the pad's swing.
+     - bypass_p1db at tt and bypass_stress.
+   * - B4
+     - The bias rows over 10 mismatch seeds fail on the release: Vx below 0.25 V in half the
+       seeds, the mirror ratio above 21 in a quarter.
+     - serious
+     - Not built with the bypass. It stays listed in ``signoff/pending`` with the rows over
+       mismatch.
+     - Listed in ``signoff/pending``.
+   * - B5
+     - The NF cost of the bypass was budgeted at tt only, while a loss costs more where the rest
+       of the noise is hot.
+     - minor
+     - The cost is budgeted at 0.08 dB at ss_hot and at ff, 105 C, 1.08 V, and measured there.
+     - noise bench before and after, recorded in the design notes (Bypass, NF cost).
+   * - V1
+     - With M1's gate at its bias and M2 off, M1 sits in triode with its whole channel under the
+       gate. The pad then carries too much capacitance for a resistive match: the best shunt
+       resistor at the pad gives about -8 dB at tt (-6.7 dB in the reviewer's simplified deck),
+       and no resistor at the gate does better.
+     - serious
+     - 70% of Cex is switched out in bypass by a switch in series with it (M1's finger, 240 um),
+       which brings the pad's susceptance back near the amplifier's, and a 430 ohm match element
+       gives the real part. Found at the same time by the project's own runs, before the
+       reviewer's report.
+     - bypass_s11 row at every corner (rf_bypass bench, extracted).
+   * - V2
+     - A four times larger M3 may not close the mirror ratio row over mismatch, because the
+       release's spread points to an offset at the slow corners as well as to M3's sigma.
+     - serious
+     - Not built with the bypass (mismatch rows). Listed.
+     - Listed in ``signoff/pending``.
+   * - V3
+     - A PMOS copy of the bias current needs its own diode branch, about 1 mW, and would break
+       the bypass power row if it stayed on in bypass.
+     - minor
+     - Not built with the bypass. Listed with the mismatch rows.
+     - Listed in ``signoff/pending``.
+   * - V4
+     - At 105 C the kit's diode to vss passes about 0.43 mA at -0.7 V, and a 20 um switch's
+       junctions about 0.1 mA, so the pad's swing is rectified when hot.
+     - minor
+     - The switches sit where the swing is attenuated. The 0 dBm run prints the forward current
+       of the diode and of a 4 um switch junction at the largest forward voltage; the stress rows
+       stay at tt, ff_cold and ss_cold, where the plan puts them, and the hot case is not run.
+     - bypass_stress bench (diode_forward_ua, junction_forward_ua, printed).
+   * - V5
+     - In the amplifier mode or with en low at 0 dBm, an off switch on the pad sees its channel
+       fall to -0.7 V with its gate at 0 V and conducts on the negative peaks.
+     - minor
+     - Inputs above the amplifier's P1dB are not a supported state of the amplifier mode (the
+       datasheet's largest safe input). No off switch sits on the pad: the attenuator and the
+       match resistor come first. No fix beyond that.
+     - No run; the datasheet states the largest safe input in the amplifier mode.
+   * - V6
+     - The CPU budget of the bias rows over 10 seeds at two corners is 2400 s, not 2000 s.
+     - minor
+     - Noted. The rows are not built yet.
+     - The closing time of CI.
+   * - N1
+     - The compression bench reads 10 to 30 ns after the tone starts, before the gate feed and
+       the cascode gate could settle.
+     - minor
+     - None needed: the review's own run held -20 dBm for 1.5 us at tt and read 24.998 dB in the
+       bench's window against 25.000 dB at the end. Not rerun here.
+     - p1db row.
+   * - N2
+     - The model's cubic is fitted at P1dB, so its IIP3 sits 9.6 dB above its P1dB, while the
+       transistors' sits about 15 dB above.
+     - minor
+     - The model bench prints the model's IIP3 beside the transistors' in both modes, and the
+       datasheet states the difference.
+     - model bench (iip3_dbm, circuit_iip3_dbm and the bypass pair).
+   * - N3
+     - The coil model's series resistance was both its loss at 2.45 GHz and its dc resistance
+       (1.44 ohm for Ls), while a 1.4 nH bond wire or down-bond has 0.1 to 0.3 ohm, which moves
+       the mirror ratio by about 5%.
+     - serious
+     - The coil model sets its dc resistance apart (``rdc``). Ls is 0.2 ohm at dc, and M3's
+       degeneration, which balanced the old 1.44 ohm, is removed. The ratio was read at 0.1 and
+       0.3 ohm at the four corners.
+     - mirror_ratio row at every corner; the datasheet's application note (Ls and the mirror
+       ratio).
+   * - N4
+     - ``make`` on a fresh clone stops, because the benches find no extracted assembly.
+     - minor
+     - The main target builds the GDS and the extraction first.
+     - ``make`` in a fresh clone.
+   * - N5
+     - The bias block's degeneration comment said 34 ohm and 16 times Ls's dc resistance, while
+       the kit's formula gives about 25 ohm for 10 by 0.7 um.
+     - minor
+     - The degeneration is removed (N3), and the comment with it.
+     - Read in ``ip/lna_bias.sp``.

@@ -395,6 +395,85 @@ Pad to active spacing
    The diodes first stood 8 um from the pad, and the kit's deck flags Pad.d1R (11.2 um from a pad
    to active). They now stand 11.9 um from it.
 
+Bypass gain step
+----------------
+
+The entries below were met while the bypass was designed. Figures marked as from the experiment
+deck come from a deck outside the project that loaded the release's extracted assembly with the
+bypass parts as schematics; the others come from the extracted assembly with the bypass drawn.
+
+No resistive match with M1 in triode
+   With M2's gate low, M1 keeps its gate bias and sits in triode with its drain at its source, so
+   its whole channel lies under the gate. The gate path then carries 3.3 mS more susceptance at
+   the pad than in the amplifier mode (11.9 against 8.6 mS at 2.44 GHz), and no shunt resistor
+   brings S11 below -7.9 dB over the band at tt (experiment deck, 150 to 300 ohm at the pad). A
+   resistor or capacitor can only add susceptance. Fix: 70% of Cex is switched out in bypass by a
+   240 um switch (M1's finger) in series with it, which brings the susceptance back near the
+   amplifier's; a 430 ohm match element then gives S11 of -9.5 dB or better at every corner
+   (rf_bypass, extracted). Switching all of Cex gave more match but cost 0.13 dB of NF in the
+   amplifier mode; a series resistor in place of the open switch made the match worse.
+
+The bypass's cost in the amplifier mode
+   The first cut added 0.19 dB of NF at tt (experiment deck): the Cex switch's 3 ohm and its
+   junctions at the source, a 40 um match switch at the pad, and a 600 fF input capacitor whose
+   100 kOhm hold resistor sat on the pad. The hold moved behind the series switch, the match
+   switch shrank to 4 um at the ground end of its resistor, and the input capacitor went (the pad
+   is at 0 V dc, so the attenuator holds the path there). The Cex switch's junctions add about
+   40 fF from Cex's bottom plate to the source, so the total Cex was re-centred from 155 to
+   140 um2 (6.5 um fixed and 9.9 um switched). The cost at the end is in the next entry.
+
+Switch stress at the pad
+   With the series switch on the pad side of the attenuator, its gate, fed through 50 kOhm, follows
+   only part of the pad's 0.8 V swing at 0 dBm, and its gate-channel voltage reached 1.68 V at tt
+   and 1.32 V (schematic). The attenuator now comes first and the match switch sits at the ground
+   end of its resistor, so the switches see the attenuated swing; the series switch on the pad
+   side has two fingers, whose larger gate capacitance makes its gate follow more closely. The
+   largest voltage is then under 1.5 V at tt, ff_cold and ss_cold (bypass_stress, extracted).
+
+Output loading and the tank codes
+   A single series switch with the middle node grounded leaves c2 from out to ground in the
+   amplifier mode, which moved the tank code from 3 to 0 at tt (experiment deck). A second series
+   switch on the out side, open in the amplifier mode, leaves out loaded by its 4 um junction
+   alone. The drawn block still adds about 12 fF on out (c2's plate and the strap), which moved
+   every corner one code down on the extraction, so the tank's fixed capacitor went from 520 to
+   480 fF (17.85 um square), and the codes are 3, 1, 6 and 1 again.
+
+Cascode gate charge sharing
+   M2's gate returns from 0 V through the pass switch and shares its 5.6 pF with vcas, and M3c's
+   gate on vcas sags with it, which lifts the bias pin and M1's gate. With no hold on vcas, M1's
+   current came back within 5% in 0.45 us at tt and 0.75 us at ss_cold, and with 5.6 pF there in
+   0.42 and 0.69 us (experiment deck). A 3 pF hold went into the replica block; the gain comes
+   back within 1 dB much sooner than the current within 5% (mode_change bench).
+
+Enable for the bypass block
+   The bias block's en pin lies between its metal2 tracks with no room for a via. The bypass
+   block takes enb from the assembly's channel instead, and inverts it.
+
+Ls's dc resistance
+   The coil model carried its 2.45 GHz loss as its dc resistance, 1.44 ohm for Ls, which M3's
+   25 ohm degeneration balanced. A 1.4 nH bond wire or down-bond has 0.1 to 0.3 ohm. With the
+   degeneration kept, the ratio read 21.3 to 21.6 at tt at 0.1 to 0.3 ohm (dc operating point of
+   the extracted assembly). The coil model now sets its dc resistance apart, Ls is 0.2 ohm at dc,
+   and the degeneration is removed: the ratio reads 20.27 and 20.07 at tt at 0.1 and 0.3 ohm, and
+   19.75 to 20.32 over the four corners (same deck).
+
+Assembly wiring
+   The first assembly script named the bypass block's height with the name of the bypass drive's
+   channel track, which put the track 62 um up and shorted three drives; a port's merged shape
+   (an L) gave a via target off the track. The drives now have their own names, and the target is
+   the label's point. The pad's topmetal1 bridge to the block first left the pad 0.6 um above its
+   corner (Pad.fR_TM1) and made a notch against the block's landing (TM1.b); it now leaves 7 um
+   above the corner.
+
+A source with no ac value
+   The first mode change bench had a tone source with no ac value, so the code loop saw no gain at
+   any code and picked code 0 without a word. The code loop now fails when the best gain is 0.
+
+A bypass that does not compress by 1 dB
+   Up to +3 dBm the bypass's gain stays within 1 dB of its small-signal value (p1db_bypass at tt,
+   extracted), so the 1 dB point cannot be read. The bypass's measurement reports the top of the
+   sweep, a lower bound, with ip1db_is_bound = 1, and fails if the gain expands by 1 dB.
+
 Benches and measurements
 ------------------------
 

@@ -17,11 +17,9 @@ xpass top enb ibias ibias sg13_lv_pmos w=80u l=0.13u ng=40
 * mirror reference
 * m2's finger at ratio 20, so node mid tracks vx (about 35 mV lower, as m3c has the smaller vds)
 xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.13u ng=5
-* m1's finger at ratio 20
-xm3 mid ref deg vss sg13_lv_nmos w=12u l=0.13u ng=3
-* 34 ohm, 16 times the dc resistance of the ls model. The rest of m1's source drop is
-* balanced by m3, whose drain sits about 35 mV below vx.
-xrdeg deg vss vss rppd w=10u l=0.7u b=0
+* m1's finger at ratio 20, its source on vss: ls's dc resistance of 0.1 to 0.3 ohm lifts m1's
+* source by under 1.2 mV, which m3's drain, about 35 mV below vx, already balances
+xm3 mid ref vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 
 * reference decoupling
 * 3 pF, 22 ohm at 2.45 GHz against 1/gm3 of about 300 ohm

@@ -21,7 +21,9 @@ xinvn bypass amplify vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * about 560 ohm: about -6 dB from the available source voltage to the mixer gate
 xatten pad near vss rppd w=1u l=1.92u b=0
 * each switch gate is fed through 50 kOhm with no decoupling, so it follows its channel's swing
-xseries1 near gate1 middle vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+* two fingers: its larger gate capacitance makes the gate follow the channel more closely, which
+* keeps the gate-channel voltage under 1.5 V at 0 dBm and 1.32 V
+xseries1 near gate1 middle vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xgate1 bypass gate1 vss rppd w=0.5u l=16u b=5
 * grounds the middle node in the amplifier mode, so that out does not feed back to the pad
 xshunt middle gate_shunt vss vss sg13_lv_nmos w=2u l=0.13u ng=1 rfmode=1

@@ -45,11 +45,9 @@ riser(3.4, cascode.bar, 7.9)
 label("vcas", 3.4, 7.7)
 drop(mirror.centre(1), mirror.bar, track_ref)
 
-# degeneration resistor, top end to m3's sources
-place("rppd", {"w": "10u", "l": "0.7u", "b": "0"}, 9.5, 2.5)
-box("metal1", 9.52, 0.5, 19.48, 2.2)
+# m3's sources straight down to the substrate tie
 via1(10.0, mirror.y + 1.0)
-box("metal1", 9.9, 3.3, 10.1, mirror.y + 1.0)
+box("metal1", 9.9, 0.5, 10.1, mirror.y + 1.0)
 
 # top: m3c drains straight up to the pass switch drains
 via1(0.7, cascode.y + 1.0)

@@ -30,10 +30,11 @@ label("vss", 1.0, 0.5)
 # the feed's left end is the gate end, right above the gate bar; its right end is the drive
 row_y, feed_y = 2.5, 9.0
 feeds = {"match": 4.0, "series1": 9.3, "shunt": 14.6, "series2": 26.3}
-widths = {"match": 4.0, "series1": 4.0, "shunt": 2.0, "series2": 4.0}
+widths = {"match": 4.0, "series1": 8.0, "shunt": 2.0, "series2": 4.0}
+fingers = {"match": 1, "series1": 2, "shunt": 1, "series2": 1}
 switches = {}
 for name, x in feeds.items():
-    switches[name] = Mos("nmos", x - 0.155, row_y, widths[name], 0.13, 1, "top")
+    switches[name] = Mos("nmos", x - 0.155, row_y, widths[name], 0.13, fingers[name], "top")
     place("rppd", {"w": "0.5u", "l": "16u", "b": "5"}, x, feed_y)
     riser(x + 0.25, switches[name].bar, feed_y - 0.29)
 match, series1, shunt, series2 = (switches[name] for name in feeds)
@@ -89,7 +90,8 @@ label("pad", 11.0, cap_y + 10.0, "topmetal1_text")
 # near: attenuator to the series1 drain
 via1(6.5, 5.5)
 via1(series1.strip(0), 5.5)
-box("metal2", 6.35, 5.35, series1.strip(0) + 0.15, 5.65)
+via1(series1.strip(2), 5.5)
+box("metal2", 6.35, 5.35, series1.strip(2) + 0.15, 5.65)
 
 # tap: c2's top plate down to the series2 source
 top_plate(27.0, cap_y, 3.85)

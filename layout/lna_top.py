@@ -297,7 +297,8 @@ def bypass(x, y):
 landing = bypass_block.port("pad", TM1)[0]
 x1, y1 = bypass(landing.left, landing.bottom)
 x2, y2 = bypass(landing.right, landing.top)
-box("topmetal1", PAD_X + PAD_HALF - 2.0, y1, x1 + 2.0, y2)
+# the bridge leaves the pad 7 um above its corner (Pad.fR_TM1)
+box("topmetal1", PAD_X + PAD_HALF - 2.0, PAD_Y - PAD_HALF + 7.0, x1 + 2.0, y2)
 strap = bypass_block.port("out", TM1)[0]
 x1, y1 = bypass(strap.left, strap.bottom)
 x2, _ = bypass(strap.right, strap.bottom)

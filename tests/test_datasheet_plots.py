@@ -144,6 +144,31 @@ def test_compression_overlay_from_the_case_file(tmp_path):
     assert 0 < size <= datasheet_plots.MAX_PNG_BYTES
 
 
+def test_gain_curve_of_both_modes(tmp_path):
+    amplifier, bypass = tmp_path / "amplifier", tmp_path / "bypass"
+    amplifier.mkdir()
+    bypass.mkdir()
+    write_p1db_steps(amplifier, np.arange(-40.0, -7.0, 2.0))
+    write_p1db_steps(bypass, np.arange(-40.0, -7.0, 2.0)[::-1])
+    curve = datasheet_plots.gain_curve(amplifier)
+    assert curve["gain_db"][0] == pytest.approx(20.0, abs=0.01)
+    assert curve["gain_db"][-1] < curve["gain_db"][0] - 1.0
+    assert np.all(np.diff(curve["pin_dbm"]) > 0)
+    assert np.allclose(datasheet_plots.gain_curve(bypass)["gain_db"], curve["gain_db"])
+    path = tmp_path / "modes.png"
+    size = datasheet_plots.draw_modes(curve, datasheet_plots.gain_curve(bypass), path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert 0 < size <= datasheet_plots.MAX_PNG_BYTES
+
+
+def test_gain_curve_fails_without_steps(tmp_path):
+    write_p1db_steps(tmp_path, np.arange(-40.0, -7.0, 2.0))
+    for path in tmp_path.glob("p1db_step*.dat"):
+        path.unlink()
+    with pytest.raises(MeasureError, match="no file matches"):
+        datasheet_plots.gain_curve(tmp_path)
+
+
 def test_compression_needs_its_settings(tmp_path):
     write_p1db_steps(tmp_path, np.arange(-40.0, -7.0, 2.0))
     (tmp_path / "p1db.txt").unlink()

@@ -1215,3 +1215,36 @@ def test_mode_change_fails_on_missing_or_garbled_input(tmp_path):
     (tmp_path / "mode.txt").write_text(f"f0 = {MODE_F0}\nt_rise = {MODE_RISE}\nt_fall = {MODE_FALL}\nt_end = {MODE_END}\n")
     with pytest.raises(rfmeas.MeasureError, match="missing"):
         mode_figures(tmp_path)
+
+
+# compression with a bound
+
+def test_compression_bound_known_answer_where_the_gain_compresses():
+    pin = np.arange(-20.0, 4.0, 2.0)
+    gain = -6.0 - 10 ** ((pin - 0.0) / 10.0)
+    level, small, bound = rfmeas.compression_bound(pin, gain)
+    assert bound == 0
+    assert (level, small) == rfmeas.compression_point(pin, gain)
+    assert abs(level - 0.0) < 0.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compression_bound_reports_the_sweep_top_in_both_orders(order):
+    pin = np.arange(-21.0, 4.0, 2.0)
+    gain = -5.6 + 0.2 * np.sin(pin)
+    level, small, bound = rfmeas.compression_bound(pin[::order], gain[::order])
+    assert bound == 1
+    assert level == pytest.approx(3.0)
+    assert small == pytest.approx(gain[0])
+
+
+def test_compression_bound_refuses_an_expanding_gain():
+    pin = np.arange(-21.0, 4.0, 2.0)
+    gain = -5.6 + np.clip(pin + 10.0, 0.0, None) * 0.2
+    with pytest.raises(rfmeas.MeasureError, match="expands"):
+        rfmeas.compression_bound(pin, gain)
+
+
+def test_compression_bound_keeps_other_errors():
+    with pytest.raises(rfmeas.MeasureError, match="steps"):
+        rfmeas.compression_bound([-20.0, -18.0], [-5.0, -5.0])

@@ -205,6 +205,23 @@ def compression_curve(folder):
     return {"pin_dbm": pin[order], "output_v": output[order], "p1db_dbm": p1db, "gain_db": small_signal}
 
 
+def gain_curve(folder):
+    """Gain against available input power from a compression sweep, in input order."""
+    folder = Path(folder)
+    settings = rfmeas.read_settings(folder / "p1db.txt", ("f0", "t_start", "t_stop"))
+    f0 = settings["f0"]
+    pin, gain = [], []
+    for path in rfmeas.numbered_files(folder, "p1db_step*.dat"):
+        source, out = rfmeas.read_tone_step(path, [f0], settings["t_start"], settings["t_stop"], f0)
+        if abs(source[0]) == 0:
+            raise MeasureError(f"{path}: source tone is zero")
+        pin.append(rfmeas.available_power_dbm(abs(source[0])))
+        gain.append(rfmeas.tone_gain_db(source[0], out[0]))
+    pin, gain = np.array(pin), np.array(gain)
+    order = np.argsort(pin)
+    return {"pin_dbm": pin[order], "gain_db": gain[order]}
+
+
 def gmid_curve(folder):
     folder = Path(folder)
     widths = rfmeas.read_settings(folder / "gmid.txt", ("w_um", "noise_w_um"))
@@ -317,6 +334,20 @@ def draw_compression(curve, model, p1db_dbm, path):
     axes.set_ylabel("Output amplitude (dBV peak)")
     axes.grid(alpha=0.3)
     axes.legend(fontsize=6, loc="lower right")
+    return save(figure, path)
+
+
+def draw_modes(amplifier, bypass, path):
+    figure, axes = new_figure()
+    axes.plot(amplifier["pin_dbm"], amplifier["gain_db"], color="black", marker="o", markersize=3,
+              label="amplifier (byp low)")
+    axes.plot(bypass["pin_dbm"], bypass["gain_db"], color="tab:blue", marker="s", markersize=3,
+              label="bypass (byp high)")
+    axes.set_title("Gain to the mixer gate against input power, 2.45 GHz, tt", fontsize=10)
+    axes.set_xlabel("Available input power (dBm)")
+    axes.set_ylabel("Gain from the available source voltage (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7, loc="center left")
     return save(figure, path)
 
 
@@ -497,8 +528,11 @@ def gather(args):
     p1db_dbm = value_row(values, "p1db", "tt", 1, values_path)[0]
     agree([p1db_dbm], [compression["p1db_dbm"]], AGREE_DB, "p1db at tt", values_path)
 
+    modes = {"amplifier": gain_curve(spec / "p1db" / "tt"), "bypass": gain_curve(spec / "p1db_bypass" / "tt")}
+
     build = Path(args.build)
     return {
+        "modes": modes,
         "noise": noise,
         "match": match,
         "compression": compression,
@@ -518,6 +552,7 @@ def draw_all(data, out):
         ("nf.png", lambda path: draw_nf(data["noise"], path)),
         ("s11_gain.png", lambda path: draw_s11_gain(data["match"], path)),
         ("compression.png", lambda path: draw_compression(data["compression"], data["model"], data["p1db_dbm"], path)),
+        ("modes.png", lambda path: draw_modes(data["modes"]["amplifier"], data["modes"]["bypass"], path)),
         ("gmid.png", lambda path: draw_gmid(data["gmid"], path)),
         ("smith.png", lambda path: draw_smith(data["noise"], path)),
         ("tank.png", lambda path: draw_tank(data["tank"], path)),

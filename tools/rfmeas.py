@@ -465,6 +465,21 @@ def compression_point(pin_dbm, gain_db):
     return float(p1db), float(small_signal)
 
 
+def compression_bound(pin_dbm, gain_db):
+    """Input 1 dB compression point, or the top of the sweep as a lower bound when the gain stays
+    within 1 dB of its small-signal value there: (level, small-signal gain, 1 if a bound)."""
+    try:
+        p1db, small_signal = compression_point(pin_dbm, gain_db)
+        return p1db, small_signal, 0
+    except MeasureError as error:
+        if "never falls" not in str(error):
+            raise
+    gain = np.asarray(gain_db, dtype=float)[np.argsort(pin_dbm)]
+    if np.max(gain) - gain[0] >= 1.0:
+        raise MeasureError(f"the gain expands by {np.max(gain) - gain[0]:.3f} dB before it compresses")
+    return float(np.max(pin_dbm)), float(gain[0]), 1
+
+
 def worse_im3(lower_db, upper_db):
     return max(lower_db, upper_db)
 
@@ -699,7 +714,7 @@ def peak_at(pin_dbm, peaks, level_dbm):
     return float(np.interp(level_dbm, pin, peak))
 
 
-def measure_p1db(folder):
+def measure_p1db(folder, bound=False):
     folder = Path(folder)
     settings = read_settings(folder / "p1db.txt", ("f0", "t_start", "t_stop"))
     f0 = settings["f0"]
@@ -711,8 +726,12 @@ def measure_p1db(folder):
             raise MeasureError(f"{path}: source tone is zero")
         pin.append(available_power_dbm(abs(source[0])))
         gain.append(tone_gain_db(source[0], output[0]))
-    p1db, small_signal = compression_point(pin, gain)
-    figures = [("ip1db_dbm", p1db), ("gain_ss_db", small_signal)]
+    if bound:
+        p1db, small_signal, is_bound = compression_bound(pin, gain)
+        figures = [("ip1db_dbm", p1db), ("ip1db_is_bound", is_bound), ("gain_ss_db", small_signal)]
+    else:
+        p1db, small_signal = compression_point(pin, gain)
+        figures = [("ip1db_dbm", p1db), ("gain_ss_db", small_signal)]
 
     # each step may carry the voltages across device terminal pairs, read at the compression point
     stress = sorted(folder.glob("stress_step*.dat"))
@@ -907,6 +926,7 @@ COMMANDS = {
     "p1db": measure_p1db,
     "iip3": measure_iip3,
     "mode_change": measure_mode_change,
+    "p1db_bound": lambda folder: measure_p1db(folder, bound=True),
     "gmid": measure_gmid,
     "breakdown": measure_breakdown,
     "sweep_bias": measure_sweep_bias,

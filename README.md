@@ -8,7 +8,10 @@ reflection lies on the conjugate of the input reflection at a fixed 4 mA. The te
 from the 0.25 um, 1 V design of "The Study on Design of the CMOS Cascode LNA" (section 2.2) to this
 process. A third stacked device M2b, with its gate at VDD, shares the output swing with the cascode,
 so that no device sees more than 1.5 V at 1.32 V and input P1dB. The output is an LC tank with a
-3-bit cap_cmim fine-tune bank, loaded by the gate of the following mixer transconductor.
+3-bit cap_cmim fine-tune bank, loaded by the gate of the following mixer transconductor. For strong
+signals the static pin `byp` selects a bypass gain step: the cascode's gate is pulled low, 70% of
+Cex is switched out, and a passive path from the pad to the tank node gives about -6 dB, with a
+match element that supplies the input's real part.
 
 ```
  rf ──Lg──┬── pad ──Cin──┬── gate ──┤M1├── src ──Ls── vss
@@ -19,17 +22,30 @@ so that no device sees more than 1.5 V at 1.32 V and input P1dB. The output is a
                                            │
                                           out ──┬── tank coil ── vdd
                                                 ├── lna_tank (tune2:0, enb, RL)
-                                                └── mixer gate
+                                                ├── mixer gate
+ pad ── attenuator ── series switches ── c2 ────┘  (lna_bypass, byp and en)
+  └── match resistor ── switch ── vss
 ```
+
+| port | direction | level | function |
+|---|---|---|---|
+| rf | in | 0 V DC, 50 ohm | reference plane for S11, NF and Gamma_opt |
+| out | out | VDD DC | tank node, loaded by the mixer transconductor |
+| ibias | in | 200 uA at 0.4 to 0.7 V while enabled | bias current from the radio's bias generator |
+| en | in | 1.2 V CMOS | 1 enables, 0 opens the ibias path and every branch current |
+| byp | in | 1.2 V CMOS | 1 selects the bypass gain step (with en high), 0 the amplifier |
+| tune2:0 | in | 1.2 V CMOS | tank code, binary, chosen once per corner |
+| vdd, vss | supply | 1.08 to 1.32 V | |
 
 | block | file | contents |
 |---|---|---|
-| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cex and Cin |
+| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cin, and Cex in a fixed part and a part that a 240 um switch removes in bypass |
 | mirror bias | `ip/lna_bias.sp` | M3 at ratio 20 cascoded by M3c on vcas, enable switches, fast start, 68 kOhm rppd gate feed |
-| replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode with a triode shunt, rppd feed gated by enb, 5.6 pF on vcas |
-| tank | `ip/lna_tank.sp` | 520 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
-| assembly | `ip/lna_top.sp` | the four blocks, the RF pad and its 2 kV diode pair, as drawn |
-| coils | `ip/coil.sp` | lumped Lg (6.4 nH, Q 40), Ls (1.4 nH, Q 15) and tank coil (3 nH, Q 12) |
+| replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode with a triode shunt, rppd feed gated by enb, a PMOS pass from vcas to M2's gate with a pull-down for bypass, 5.6 pF on M2's gate and 3 pF on vcas |
+| tank | `ip/lna_tank.sp` | 480 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
+| bypass | `ip/lna_bypass.sp` | 560 ohm rppd attenuator, two series switches with a shunt switch between them, 20 um cap_cmim into out, 430 ohm match element at the pad, and the drive from enb and byp |
+| assembly | `ip/lna_top.sp` | the five blocks, the RF pad and its 2 kV diode pair, as drawn |
+| coils | `ip/coil.sp` | lumped Lg (6.4 nH, Q 40), Ls (1.4 nH, Q 15, 0.2 ohm at dc) and tank coil (3 nH, Q 12) |
 | top level | `ip/lna.sp` | the assembly and the coils around it |
 
 Lg is more than a bond wire gives (about 1 nH/mm), so it stands for the bond wire, the package lead
@@ -138,14 +154,21 @@ transistors, so no OpenROAD flow runs.
 
 ## Commands
 
+Set up and run the main job, then the tests:
+
+```
+python3 -m pip install pytest numpy klayout matplotlib && make
+make ci
+```
+
 | command | what it does |
 |---|---|
-| `make` | runs the rf, noise, function, p1db and iip3 benches at tt through `signoff sim` and prints the results table |
+| `make` | draws the blocks and the assembly, extracts them, runs the amplifier's rf, noise, function, p1db and iip3 benches and the bypass's rf_bypass, noise_bypass, p1db_bypass and mode_change benches at tt through `signoff sim`, and prints the results table |
 | `make test` | runs the tests of the measurement, rule, model bench and plot scripts |
-| `make gds` | draws the four blocks and the assembly into `build/gds/` |
+| `make gds` | draws the five blocks and the assembly into `build/gds/` |
 | `make extracted` | writes the netlists that the sign-off simulates (the assembly, and the RF blocks for their own configurations) into `build/extracted/jewlna/` |
 | `make rules` | measures LU.b and the wide-metal spacing rules on every drawn cell |
-| `make ci` | the test command of CI: the model testbench, the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make ci` | the model testbench, the tests, the rule script, then `signoff run` on every configuration in `signoff/`, then `signoff/pending`; `.ci/run` installs what it needs and calls it |
 | `make breakdown` | the noise of each element at 2.45 GHz as its share of F - 1, at tt |
 | `make images` | the layout pictures in `doc/images/` |
 | `make gmid` | the gm/Id, fT and noise-parameter sweep of M1's finger used in sizing |
