@@ -194,7 +194,9 @@ for row in range(ROWS):
     box("metal1", GATE_X[0], y + BAR_LOW[0] + 0.02, gates[0] + 0.2, y + BAR_LOW[1] - 0.02)
     via1((GATE_X[0] + GATE_X[1]) / 2, y + (BAR_LOW[0] + BAR_LOW[1]) / 2)
     m1_end = M1_X + M1_FINGERS_PER_ROW * pitch + 0.3
-    box("metal2", SRC_X[0], y + BAND_MIDDLE[0], m1_end - 0.1, y + BAND_MIDDLE[1])
+    # the band reaches at least the hold resistor's src contact above the cexgate column
+    src_end = max(m1_end - 0.1, (CEXGATE_X[0] + CEXGATE_X[1]) / 2 + 1.42)
+    box("metal2", SRC_X[0], y + BAND_MIDDLE[0], src_end, y + BAND_MIDDLE[1])
     via_array("via2", "metal2", "metal3", SRC_X[0], y + BAND_MIDDLE[0], SRC_X[1], y + BAND_MIDDLE[1])
 
     # m2 and m2b
