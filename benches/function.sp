@@ -11,11 +11,11 @@ function: whole jewlna from enable, then a -40 dBm tone at 2.45 GHz
 * m2 is drawn in fingers of 4 um, so one finger carries 1/m2_fingers of m1's current
 .csparam m2_fingers = 120
 
-* 1 fA/V from every node to ground, well under the leakage that the off-current row reads (about
-* 1 pA over the whole netlist): with enable low at ss_cold, the tank's cut tap chain, the bypass
-* drive's NAND stack and the bias block's off stack are held only by leakage, and the operating
-* point at time zero otherwise ends in NaN
-.option rshunt=1e15
+* 0.1 pA/V from every node to ground, well under the leakage that the off-current row reads: with
+* enable low at ss_cold, the tank's cut tap chain, the bypass drive's nand stack and the bias
+* block's off stack are held only by leakage, and the operating point at time zero failed with no
+* shunt and with 1e15 ohm on different layouts (design notes, A time-zero point that never settles)
+.option rshunt=1e13
 
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}

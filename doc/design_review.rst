@@ -307,7 +307,9 @@ hand. The table also holds the findings that were read in the release's netlists
      - serious
      - The bias stays on en alone. Only M2's gate is switched: a PMOS pass from vcas in the
        replica block, a pull-down on M2's side, and the 5.6 pF decoupling on M2's side. A 3 pF
-       hold stays on vcas, so that M3c's gate sags by about 0.2 V when M2's side is recharged.
+       hold on vcas, first drawn so that M3c's gate would sag less when M2's side is recharged,
+       was removed: it slowed vcas at enable past the fast start and left M1's bias 13% high in
+       the function bench's window at ss_cold (design notes, A bias that had not settled).
      - mode_change row at every corner (mode_change bench), which also prints the bias pin
        voltage in bypass.
    * - B2
@@ -338,7 +340,8 @@ hand. The table also holds the findings that were read in the release's netlists
        of the noise is hot.
      - minor
      - The cost is budgeted at 0.08 dB at ss_hot and at ff, 105 C, 1.08 V, and measured there.
-     - noise bench before and after, recorded in the design notes (Bypass, NF cost).
+     - noise bench before and after, recorded in the design notes (The bypass's cost against
+       the budget): 0.056 dB at tt, 0.072 dB at ss_hot and 0.061 dB at ff, 105 C, 1.08 V.
    * - V1
      - With M1's gate at its bias and M2 off, M1 sits in triode with its whole channel under the
        gate. The pad then carries too much capacitance for a resistive match: the best shunt

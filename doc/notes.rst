@@ -391,6 +391,14 @@ An assembly drawn at fixed coordinates
    the core. Both faults now build. On the design itself the rewrite moved the replica and the tank
    by 0.01 and 0.03 um and added a vss bus along the channel; DRC and LVS pass.
 
+Faults on the split Cex
+   With Cex in a fixed and a switched part, the cex_decimal fault first typed its decimal slip
+   into a width that the drawn core no longer had, so the patch did not apply. It now widens the
+   switched part to 99 um, which builds and takes S11 at tt to -3.6 dB. The m1_decade fault
+   shortened M1's row below the Cex switch's gate strap, which left the source band short of the
+   strap, and the assembly did not build. The source band now reaches past the strap whatever
+   M1's length; with and without the fault the core matches its schematic.
+
 Pad to active spacing
    The diodes first stood 8 um from the pad, and the kit's deck flags Pad.d1R (11.2 um from a pad
    to active). They now stand 11.9 um from it.
@@ -422,6 +430,21 @@ The bypass's cost in the amplifier mode
    40 fF from Cex's bottom plate to the source, so the total Cex was re-centred from 155 to
    140 um2 (6.5 um fixed and 9.9 um switched). The cost at the end is in the next entry.
 
+The bypass's cost against the budget
+   The largest NF over the band, from the noise bench on the extracted assembly, against the
+   release rebuilt and run on the same bench: the first drawn block cost 0.064 dB at tt, 0.086 dB
+   at ss_hot and 0.070 dB at ff, 105 C, 1.08 V, over the 0.08 dB allowed at ss_hot. The noise
+   breakdown at ss_hot (noise_breakdown, extracted) put F - 1 at 1.3122 against the release's
+   1.2694: the Cex switch's own noise 0.0125, the pad branches' resistors and switches 0.0045, and
+   M1, M2 and M2b 0.023 more, because the loss at the pad lowers the input's transconductance. On
+   hand-edited copies of that run's netlist, cutting both pad branches off took F - 1 down by
+   0.025, doubling the Cex switch by 0.004, and the attenuator on the series switch's shared middle
+   diffusion rather than its two outer ones by 0.005. The series switch's drain is now its middle
+   strip, and the match switch has two fingers with its drain on the shared strip; F - 1 fell by
+   0.007. The cost is then 0.056 dB at tt, 0.072 dB at ss_hot and 0.061 dB at ff, 105 C, 1.08 V
+   (``signoff sim signoff/jewlna.toml noise`` at each, extracted). The Cex switch stays at 240 um,
+   since a wider one leaves more of Cex in bypass, where the match has the least margin (ss_cold).
+
 Switch stress at the pad
    With the series switch on the pad side of the attenuator, its gate, fed through 50 kOhm, follows
    only part of the pad's 0.8 V swing at 0 dBm, and its gate-channel voltage reached 1.68 V at tt
@@ -443,7 +466,31 @@ Cascode gate charge sharing
    gate on vcas sags with it, which lifts the bias pin and M1's gate. With no hold on vcas, M1's
    current came back within 5% in 0.45 us at tt and 0.75 us at ss_cold, and with 5.6 pF there in
    0.42 and 0.69 us (experiment deck). A 3 pF hold went into the replica block; the gain comes
-   back within 1 dB much sooner than the current within 5% (mode_change bench).
+   back within 1 dB much sooner than the current within 5% (mode_change bench). The hold came out
+   again (next entry).
+
+A bias that had not settled
+   With the bypass drawn, the function bench read the mirror ratio at 21.21 at tt, 22.40 at
+   ss_hot and 22.76 at ss_cold, and Vx at 0.2431 and 0.2397 V there, while the dc operating
+   point of the same netlists gave ratios of 19.85 to 20.21 and Vx of 0.2538 V at least. The
+   3 pF hold had slowed vcas at enable, so the fast start released Rg while ref still sat 12 mV
+   above its final value at ss_cold (M3's drain low with vcas), and M1's gate kept that error,
+   decaying through Rg with about 0.37 us. M1's current read 13% high in the bench's window at
+   ss_cold (hand decks of the extracted function run, 1.2 us long). On hand-edited netlists a
+   delay resistor 1.5 times longer held the fast start to 347 ns at tt and 421 ns at ss_cold and
+   left 0.3%, but it runs into the tone and finds no room in the bias block; without the hold
+   the error was 0.4% at tt and 2.2% at ss_cold. The hold is removed: the ratio reads 20.32 and
+   20.45 and Vx 0.2530 and 0.2523 V at ss_cold and ss_hot (function bench, extracted), and the
+   return from bypass at ss_cold takes 159 ns against 155 ns with the hold (mode_change).
+
+The gain after the return from bypass
+   After byp falls, the gain at ss_cold rises to 27.34 dB and falls slowly (27.30 dB at 300 ns),
+   0.5 dB above the ac gain of 26.81 dB (rf), because the recharge of M2's gate disturbs vcas
+   and ref, and M1's gate keeps part of that through Rg. The mode_change bench takes its final
+   level from the last 50 ns of the run, so its band lies around 27.32 dB. Against the ac gain
+   the gain enters the 1 dB band at about 140 ns and stays there (largest 27.34 dB against
+   27.81 dB), so the row's figure of 159 ns holds (mode_change at ss_cold, extracted, read from
+   its gain track).
 
 Enable for the bypass block
    The bias block's en pin lies between its metal2 tracks with no room for a via. The bypass
@@ -516,6 +563,17 @@ A circuit whose gain expands first
    the bench, which would have turned the fault into a crash rather than a failed row. The bench
    now steps the large level up from -20 dBm in 4 dB steps, at most six, and fits at the first
    level that compresses by 0.5 dB. The design still fits at -20 dBm at every corner.
+
+A time-zero point that never settles
+   The function bench starts with en low and the tank on code 1 at ss_cold, where the tank's cut
+   tap chain, the bypass drive's nand stack and the bias block's off stack are held by leakage
+   alone. The operating point ended in NaN there, with no message but the missing figures. With
+   rshunt at 1e15 ohm, a shunt on every node far above any leakage path, a hand deck of that point
+   converged, and so did 1e14 ohm. After the bypass switches' drains moved to their middle strips,
+   the transient's operating point failed at 1e15 ohm (timestep too small at the bias source's
+   node) and converged with no shunt and at 1e12, 1e13 and 1e14 ohm (hand decks of the function
+   run at ss_cold). The bench sets 1e14 ohm, 10 fA/V a node, the one value that converged on both
+   layouts.
 
 Two layout builds side by side
    The kit's PCell library writes its preprocessed modules under fixed names into the temp folder

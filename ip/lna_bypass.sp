@@ -22,7 +22,8 @@ xinvn bypass amplify vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xatten pad near vss rppd w=1u l=1.92u b=0
 * each switch gate is fed through 50 kOhm with no decoupling, so it follows its channel's swing
 * two fingers: its larger gate capacitance makes the gate follow the channel more closely, which
-* keeps the gate-channel voltage under 1.5 V at 0 dBm and 1.32 V
+* keeps the gate-channel voltage under 1.5 V at 0 dBm and 1.32 V. near is the shared drain, so
+* that the pad carries one junction in the amplifier mode, not two.
 xseries1 near gate1 middle vss sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 xgate1 bypass gate1 vss rppd w=0.5u l=16u b=5
 * grounds the middle node in the amplifier mode, so that out does not feed back to the pad
@@ -39,8 +40,9 @@ xc2 tap out cap_cmim w=20u l=20u
 
 * match element
 * about 430 ohm with its switch, the real part that the input lacks while m1 carries no current.
-* the switch sits at the ground end, where it sees a tenth of the pad's swing.
+* the switch sits at the ground end, where it sees a tenth of the pad's swing. Two fingers with
+* load on the shared drain, so that the pad carries one junction in the amplifier mode, not two.
 xload pad load vss rppd w=2u l=3.08u b=0
-xmatch load gate_match vss vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1
+xmatch load gate_match vss vss sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
 xgate_match bypass gate_match vss rppd w=0.5u l=16u b=5
 .ends lna_bypass

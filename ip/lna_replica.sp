@@ -28,9 +28,9 @@ xpdcas cas bypass vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * cascode gate decoupling, on m2's side of the switch so that it stays an rf ground
 * 5.6 pF, at least 5 pF at bcs
 xdecap cas vss cap_cmim w=61u l=61u
-* hold on vcas: m2's side returns from 0 V and shares its charge with this node, and m3c's
-* gate sags with it. 3 pF keeps the sag near 0.2 V.
-xhold vcas vss cap_cmim w=45u l=45u
+* no capacitor on vcas: a 3 pF hold there slowed vcas at enable past the fast start, whose release
+* then left m1's gate 15 mV high at ss_cold, decaying through rg for microseconds. Without it the
+* return from bypass takes 4 ns longer at ss_cold (mode_change bench).
 
 * pull-down while disabled, minimum size
 xpd vcas enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1

@@ -31,7 +31,7 @@ label("vss", 1.0, 0.5)
 row_y, feed_y = 2.5, 9.0
 feeds = {"match": 4.0, "series1": 9.3, "shunt": 14.6, "series2": 26.3}
 widths = {"match": 4.0, "series1": 8.0, "shunt": 2.0, "series2": 4.0}
-fingers = {"match": 1, "series1": 2, "shunt": 1, "series2": 1}
+fingers = {"match": 2, "series1": 2, "shunt": 1, "series2": 1}
 switches = {}
 for name, x in feeds.items():
     switches[name] = Mos("nmos", x - 0.155, row_y, widths[name], 0.13, fingers[name], "top")
@@ -50,19 +50,24 @@ via1(drive, amplify_y)
 track(amplify_y, drive - 0.15, 31.65)
 label("amplify", 24.0, amplify_y, "metal2_text")
 
-# load from the pad to the match drain, match source to vss
+# load from the pad to the match drain, match sources to vss
+# the drain is the middle strip, so the pad's load carries one diffusion's junction, not two
 place("rppd", {"w": "2u", "l": "3.08u", "b": "0"}, 0.8, 2.9)
-box("metal1", 2.5, 6.11, match.strip(0) + 0.08, 6.41)
-box("metal1", match.strip(1) - 0.08, 0.5, match.strip(1) + 0.08, row_y + 0.5)
+via1(2.0, 6.26)
+via1(match.strip(1), 3.8)
+box("metal2", 1.85, 6.11, match.strip(1) + 0.15, 6.41)
+box("metal2", match.strip(1) - 0.15, 3.65, match.strip(1) + 0.15, 6.41)
+for k in (0, 2):
+    box("metal1", match.strip(k) - 0.08, 0.5, match.strip(k) + 0.08, row_y + 0.5)
 
 # attenuator from the pad to the series1 drain, between match and series1
 place("rppd", {"w": "1u", "l": "1.92u", "b": "0"}, 6.0, 3.3)
 
-# middle: series1 source, shunt drain and series2 drain
+# middle: series1 sources, shunt drain and series2 drain
 middle_y = 3.0
-for x in (series1.strip(1), shunt.strip(0), series2.strip(0)):
+for x in (series1.strip(0), series1.strip(2), shunt.strip(0), series2.strip(0)):
     via1(x, middle_y)
-track(middle_y, series1.strip(1) - 0.15, series2.strip(0) + 0.15)
+track(middle_y, series1.strip(0) - 0.15, series2.strip(0) + 0.15)
 box("metal1", shunt.strip(1) - 0.08, 0.5, shunt.strip(1) + 0.08, row_y + 0.5)
 
 # hold from tap to vss, its tap end up on metal3 to the tap strap
@@ -87,11 +92,11 @@ via1(6.5, 3.02)
 via_array("via2", "metal2", "metal3", 4.35, 2.47, 5.5, 3.17)
 label("pad", 11.0, cap_y + 10.0, "topmetal1_text")
 
-# near: attenuator to the series1 drain
+# near: attenuator to the series1 drain, the middle strip, so that the pad's attenuator carries
+# one shared diffusion's junction rather than the two outer ones
 via1(6.5, 5.5)
-via1(series1.strip(0), 5.5)
-via1(series1.strip(2), 5.5)
-box("metal2", 6.35, 5.35, series1.strip(2) + 0.15, 5.65)
+via1(series1.strip(1), 5.5)
+box("metal2", 6.35, 5.35, series1.strip(1) + 0.15, 5.65)
 
 # tap: c2's top plate down to the series2 source
 top_plate(27.0, cap_y, 3.85)

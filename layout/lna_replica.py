@@ -99,18 +99,12 @@ track(track_enb, switch.gate(0) + 0.15, pulldown.gate(0) + 0.25)
 track(track_cas, 1.7, 31.5)
 track(track_bypass, 2.35, cas_pulldown.centre(0) + 0.15)
 
-# decoupling capacitor on cas above the band, hold capacitor on vcas to its right, their
-# bottom plates joined on metal5
+# decoupling capacitor on cas above the band
 plate_y = 23.2
-hold_x = 65.0
 place("cmim", {"w": "61u", "l": "61u"}, 2.0, plate_y)
 top_plate(30.0, plate_y, track_cas - 0.15)
 metal3_down(30.35, 31.5, track_cas)
-place("cmim", {"w": "45u", "l": "45u"}, hold_x, plate_y)
-top_plate(hold_x + 1.0, plate_y, track_vcas - 0.15)
-metal3_down(hold_x + 1.35, hold_x + 2.5, track_vcas)
-track(track_vcas, passgate.strip(0) - 0.15, hold_x + 2.5)
-box("metal5", 63.0, plate_y + 10.0, hold_x, plate_y + 30.0)
+track(track_vcas, passgate.strip(0) - 0.15, 31.5)
 bottom_plate(0.4, plate_y, 0.1)
 substrate_down(0.4, 0.5)
 
