@@ -11,10 +11,11 @@ configuration ``benches/crossings.toml`` adds the three corners to the block ben
 and changes nothing else. The device voltage comes from the bank_stress bench with
 ``--at vdd=1.32``.
 
-Every figure below is from the extracted assembly, on the sizing of this release (Lg 6.4 nH,
-Ls 1.4 nH, Cex 12.45 um square, fixed tank capacitor 520 fF). The bias_block and replica_block benches run the blocks
-alone. The tank's own bench uses a stand-in for the core (0.41 pF in parallel with 1.64 kOhm) and
-the assembly's 7 fF of wire on out.
+Every figure below is from the extracted assembly with the bypass drawn and off (rf_bypass with it
+on), on the design of this release: Lg 6.4 nH, Ls 1.4 nH with 0.2 ohm at dc, Cex as a 6.5 um square
+and a switched 9.9 um square, fixed tank capacitor 480 fF. The bias_block and replica_block benches
+run the blocks alone. The tank's own bench uses a stand-in for the core (0.41 pF in parallel with
+1.64 kOhm) and the assembly's 7 fF of wire on out.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +26,9 @@ the assembly's 7 fF of wire on out.
      - ff, -40 C, 1.32 V, wcs
      - ss, 105 C, 1.08 V, bcs
    * - Vx (function)
-     - 0.266 V
+     - 0.265 V
      - 0.308 V
-     - 0.271 V
+     - 0.274 V
    * - vcas (function)
      - 0.713 V
      - 0.836 V
@@ -35,74 +36,99 @@ the assembly's 7 fF of wire on out.
    * - M2 above saturation (function)
      - 0.210 V
      - 0.371 V
-     - 0.127 V
+     - 0.129 V
    * - mirror ratio (function)
-     - 20.50
-     - 20.47
-     - 19.75
+     - 20.82
+     - 20.33
+     - 19.07
    * - current with enable low (function)
-     - 0.398 uA
-     - 0.006 uA
-     - 0.012 uA
+     - 0.479 uA
+     - 0.045 uA
+     - 0.017 uA
    * - enable to settled bias (function)
-     - 43 ns
-     - 74 ns
-     - 87 ns
+     - 66 ns
+     - 92 ns
+     - 105 ns
    * - overshoot of M1's current at turn-on (function)
-     - 1.8%
-     - 49%
+     - 1.6%
      - 0.2%
+     - 0.9%
    * - transient gain at 2.45 GHz (function)
-     - 24.4 dB
-     - 27.2 dB
-     - 24.3 dB
+     - 24.2 dB
+     - 27.0 dB
+     - 24.0 dB
    * - supply power (function)
-     - 4.62 mW
-     - 5.73 mW
-     - 4.32 mW
+     - 4.69 mW
+     - 5.70 mW
+     - 4.18 mW
    * - NF, 2.40 to 2.48 GHz (noise)
-     - 3.52 to 3.62 dB
-     - 2.21 to 2.30 dB
-     - 3.43 to 3.52 dB
+     - 3.56 to 3.68 dB
+     - 2.25 to 2.35 dB
+     - 3.48 to 3.58 dB
    * - abs(Gamma_opt - conj(Gamma_in)) (noise)
-     - 0.115
-     - 0.077
-     - 0.109
+     - 0.123
+     - 0.089
+     - 0.118
    * - worst S11, 2.40 to 2.48 GHz (rf)
-     - -12.3 dB
-     - -13.9 dB
-     - -12.3 dB
+     - -11.9 dB
+     - -13.3 dB
+     - -11.9 dB
    * - tank code of the whole circuit (function, noise, rf)
      - 5
      - 1
      - 6
+   * - worst S11 in bypass, 2.40 to 2.48 GHz (rf_bypass)
+     - -11.1 dB
+     - -9.2 dB
+     - -11.5 dB
+   * - gain in bypass, 2.45 GHz (rf_bypass)
+     - -5.58 dB
+     - -5.15 dB
+     - -5.53 dB
+   * - least K and largest abs(Delta) in bypass (rf_bypass)
+     - 27.6, 0.899
+     - 26.3, 0.921
+     - 28.3, 0.898
    * - largest device voltage at 1.32 V, code 0, input P1dB (bank_stress)
      - 1.36 V
-     - 1.34 V
+     - 1.35 V
      - 1.43 V
    * - bias pin voltage (bias_block)
-     - 0.496 V
-     - 0.568 V
-     - 0.606 V
+     - 0.490 V
+     - 0.562 V
+     - 0.601 V
    * - vcas of the replica alone (replica_block)
      - 0.713 V
      - 0.836 V
      - 0.837 V
    * - tank alone: code at 2.44 GHz, largest step (tank)
-     - 5, 1.36%
-     - 0, 1.51%
-     - 5, 1.36%
+     - 6, 1.40%
+     - 1, 1.56%
+     - 6, 1.40%
 
-Every block works at the three crossings and every locked row holds there. Two cases are kept as
-rows of the sign-off configuration, because they come nearest to a limit or failed before:
+Every block works at the three crossings and every row of the sign-off configuration holds there.
+Two cases are kept as rows of the sign-off configuration, because they come nearest to a limit or
+failed before:
 
 - ``off_current_hot``: the current with enable low at ff, 105 C and 1.08 V read 1.50 uA on the
-  first cut, against the 1 uA row, since the tank's mid-supply tap was not gated by enable.
-- ``nf_hot_crossing``: the NF at ff, 105 C and 1.08 V (3.62 dB) is as high as at ss_hot, the
-  worst corner (3.62 dB), 0.38 dB under the 4.0 dB row.
+  first cut, against the 1 uA row, since the tank's mid-supply tap was not gated by enable. It
+  reads 0.48 uA now.
+- ``nf_hot_crossing``: the NF at ff, 105 C and 1.08 V (3.68 dB) is as high as at ss_hot, the
+  worst corner (3.69 dB), 0.32 dB under the 4.0 dB row.
 
-The whole circuit's bank code reaches both ends of the range that the extraction must keep free (1
-and 6), so no code is left over at a crossing. The tank's own bench, whose core is a stand-in,
-reads code 0 at ff with wcs passives, one code below the assembly there. The fast start
-overshoots M1's current by 49% with fast devices and slow passives at 1.32 V and -40 C (35% on the
-first cut's schematic). It settles in 74 ns, well inside the 1 us row.
+The mirror ratio comes nearest to its window here: 19.07 with slow devices hot and fast passives,
+and 20.82 with fast devices hot at 1.08 V, against 19 to 21. Since M3's degeneration came out
+with the separate dc resistance of Ls, the ratio follows the drain voltages of M1 and M3 and the
+fast start's settling more than before (19.75 to 20.50 here on the release). The rows over
+mismatch, not built yet, meet this spread first. The whole circuit's bank code reaches both ends
+of the range that the extraction must keep free (1 and 6), so no code is left over at a crossing.
+The tank's own bench, whose core is a stand-in, reads code 1 at ff with wcs passives, the same as
+the assembly, and its largest step there is 1.56%, above the 1.5% of the plan's bank row, as it
+was on the release (1.51%). S11 in bypass is least with fast devices cold and slow passives
+(-9.2 dB), 1.2 dB inside its -8 dB row. The noise run at ff with wcs passives also ran the
+nf_hot_crossing row's point (105 C, 1.08 V) on those passives, a fourth crossing that the list
+above leaves out: NF 3.64 to 3.80 dB, the highest of any run, 0.20 dB under the row, with the
+tank on code 0, outside the 1 to 6 that the four corners keep.
+
+Each figure comes from ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0``, run
+once on this release outside CI; bank_stress adds ``--at vdd=1.32``.

@@ -14,6 +14,13 @@ the conjugate of the input reflection. A third stacked device M2b, with its gate
 output swing with the cascode M2. The output is an LC tank with a 3-bit cap_cmim fine-tune bank,
 loaded by the gate of the following mixer transconductor.
 
+For strong signals the static pin ``byp`` selects a bypass gain step. M2's gate is then pulled low,
+so M1, M2 and M2b carry no drain current while the bias stays on, and 70% of Cex is switched out.
+A passive path from the pad to the tank node (a 560 ohm attenuator, two series switches with a
+grounded middle in the amplifier mode, and a 20 um cap_cmim into out) gives about -5 dB, and a
+430 ohm match element at the pad supplies the input's real part. The mixer sees the tank node in
+both modes, and the tank code is the same.
+
 ::
 
     rf ──Lg──┬── pad ──Cin──┬── gate ──┤M1├── src ──Ls── vss
@@ -24,20 +31,22 @@ loaded by the gate of the following mixer transconductor.
                                               │
                                              out ──┬── tank coil ── vdd
                                                    ├── lna_tank (tune2:0, enb, RL)
-                                                   └── mixer gate
+                                                   ├── mixer gate
+    pad ── attenuator ── series switches ── c2 ────┘  (lna_bypass, byp and en)
+     └── match resistor ── switch ── vss
 
-The circuit is four hand-written SPICE blocks under ``ip/`` (cascode core, mirror bias, replica
-stack and tank), each drawn by its own klayout.db script under ``layout/``, and the assembly
-(``ip/lna_top.sp``, ``layout/lna_top.py``) that joins them with the RF pad, its 2 kV diode pair and
-the supply and ground straps. Lg, Ls and the tank coil are lumped models outside the assembly. The
+The circuit is five hand-written SPICE blocks under ``ip/`` (cascode core, mirror bias, replica
+stack, tank and bypass), each drawn by its own klayout.db script under ``layout/``, and the
+assembly (``ip/lna_top.sp``, ``layout/lna_top.py``) that joins them with the RF pad, its 2 kV diode
+pair and the supply and ground straps. Lg, Ls and the tank coil are lumped models outside the assembly. The
 real-number model is ``model/jewlna_model.sv``.
 
 .. image:: images/lna_top.png
 
-The assembly is 69,326 um2 (DRC and LVS clean in ``signoff run signoff/lna_top.toml``). The pad is
+The assembly is 73,576 um2 (DRC and LVS clean in ``signoff run signoff/lna_top.toml``). The pad is
 the kit's 80 um bondpad on topmetal2 over topmetal1, centred above the core's input capacitor, with
-the kit's diodevdd_2kv and diodevss_2kv on its left. The bias and replica blocks sit mirrored below
-the core, and the tank to its right.
+the kit's diodevdd_2kv and diodevss_2kv on its left and the bypass block beside it. The bias and
+replica blocks sit mirrored below the core, and the tank to its right.
 
 Ports
 -----
@@ -65,6 +74,10 @@ Ports
      - in
      - 1.2 V CMOS
      - 1 enables, 0 opens the ibias path and every branch current
+   * - byp
+     - in
+     - 1.2 V CMOS
+     - 1 selects the bypass gain step while en is high, 0 the amplifier
    * - tune2:0
      - in
      - 1.2 V CMOS
@@ -74,14 +87,44 @@ Ports
      - 1.08 to 1.32 V
      -
 
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - en
+     - byp
+     - Bias (mirror, replica)
+     - M2's gate
+     - Bypass path
+   * - 0
+     - x
+     - off, every branch open
+     - low
+     - off
+   * - 1
+     - 0
+     - on
+     - vcas (amplifier)
+     - off, its middle node grounded
+   * - 1
+     - 1
+     - on
+     - low, so M1, M2 and M2b carry no drain current
+     - on
+
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run signoff/jewlna.toml`` (values.csv of that run), on the
-extracted assembly (the four blocks, the wires between them, the pad's plate and its diodes) with
-the coils lumped, unless the source column says model. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V,
-105 C, wcs passives), ff_cold (1.32 V, -40 C, bcs passives) and ss_cold (1.08 V, -40 C, wcs
-passives). Minimum and maximum are over those corners, and typical is tt.
+Every figure below comes from ``signoff run signoff/jewlna.toml`` (values.csv of the run that
+``.ci/run`` made on this release), on the extracted assembly (the five blocks, the wires between
+them, the pad's plate and its diodes) with the coils lumped, unless the source column says model.
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C, wcs passives), ff_cold (1.32 V, -40 C, bcs
+passives) and ss_cold (1.08 V, -40 C, wcs passives). Minimum and maximum are over those corners,
+and typical is tt. The stress rows run at 1.32 V at tt, ff_cold and ss_cold.
+
+Amplifier (en = 1, byp = 0)
 
 .. list-table::
    :header-rows: 1
@@ -95,125 +138,234 @@ passives). Minimum and maximum are over those corners, and typical is tt.
      - Source
      - Limit
    * - NF from 50 ohm at 290 K, 2.40 to 2.48 GHz (noise)
-     - 2.17
-     - 2.73 to 2.82
-     - 3.62
+     - 2.21
+     - 2.78 to 2.87
+     - 3.69
      - dB
      - extracted
      - 4.0 (stretch 3.0 at tt)
    * - S11, 2.40 to 2.48 GHz (rf)
-     - -14.8
-     - -14.2 to -13.1
-     - -12.6
+     - -14.2
+     - -13.4 to -12.6
+     - -12.3
      - dB
      - extracted
      - -8
    * - gain, available source voltage to mixer gate, 2.45 GHz (rf)
-     - 25.0
-     - 26.2
-     - 27.1
+     - 24.7
+     - 25.9
+     - 26.8
      - dB
      - extracted
      - 12
    * - abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise)
-     - 0.074
-     - 0.091
-     - 0.115
+     - 0.088
+     - 0.103
+     - 0.123
      -
      - extracted
      - 0.25
    * - least Rollett K, 0.1 to 10 GHz (rf)
-     - 6.15
-     - 7.70
+     - 6.23
+     - 7.76
      -
      -
      - extracted
      - above 1
    * - largest abs(Delta), 0.1 to 10 GHz (rf)
      -
-     - 0.906
-     - 0.917
+     - 0.909
+     - 0.920
      -
      - extracted
      - below 1
    * - supply power with the bias current (function)
      -
-     - 5.11
+     - 5.08
      -
      - mW
      - extracted
      - 10.4
    * - input P1dB, single tone (p1db)
      -
-     - -20.4
+     - -19.9
      -
      - dBm
      - extracted
      - -25
    * - IIP3, tones at 2.44 and 2.45 GHz (iip3)
      -
-     - -5.4
+     - -5.2
      -
      - dBm
      - extracted
      - -12 (stretch)
+   * - mirror ratio (function)
+     - 20.03
+     - 20.25
+     - 20.45
+     -
+     - extracted
+     - 19 to 21
    * - enable to settled bias (function)
-     - 36
-     - 43
-     - 88
+     - 78
+     - 95
+     - 136
      - ns
      - extracted
      - 1000
    * - current with enable low (function)
-     -
-     - 0.004
-     - 0.012
+     - 0.001
+     - 0.014
+     - 0.045
      - uA
      - extracted
      - 1
    * - model gain at 2.45 GHz (model)
-     - 24.97
-     - 26.16
-     - 27.13
+     - 24.73
+     - 25.89
+     - 26.80
      - dB
      - model
      - 12
    * - model gain minus transistor gain (model)
-     - -0.014
-     - -0.011
+     - -0.012
      - -0.009
+     - -0.007
      - dB
      - model
      - -0.5 to 0.5
    * - model input P1dB (model)
-     - -21.7
-     - -20.5
-     - -19.5
+     - -21.2
+     - -19.8
+     - -18.8
      - dBm
      - model
      - printed
 
-The schematic figures and the crossings outside the four corners are in the README and in
-``doc/crossings.rst``. At 1.32 V and input P1dB no device sees more than 1.39 V (ff_cold).
+Bypass (en = 1, byp = 1)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 8 14 14
+
+   * - Parameter (bench)
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Limit
+   * - S11, 2.40 to 2.48 GHz (rf_bypass)
+     - -13.1
+     - -12.8 to -10.4
+     - -9.6
+     - dB
+     - extracted
+     - -8
+   * - gain, available source voltage to mixer gate, 2.45 GHz (rf_bypass)
+     - -5.64
+     - -5.08
+     - -4.79
+     - dB
+     - extracted
+     - -10 to 0
+   * - least Rollett K, 0.1 to 10 GHz (rf_bypass)
+     - 23.7
+     - 26.0
+     -
+     -
+     - extracted
+     - above 1
+   * - largest abs(Delta), 0.1 to 10 GHz (rf_bypass)
+     -
+     - 0.912
+     - 0.922
+     -
+     - extracted
+     - below 1
+   * - NF from 50 ohm at 290 K, 2.40 to 2.48 GHz (noise_bypass)
+     -
+     - 17.8 to 18.1
+     -
+     - dB
+     - extracted
+     - 20 (printed)
+   * - input P1dB, single tone (p1db_bypass)
+     -
+     - above 3.0
+     -
+     - dBm
+     - extracted
+     - -5
+   * - IIP3, tones at 2.44 and 2.45 GHz (model bench, circuit)
+     -
+     - 4.5
+     -
+     - dBm
+     - extracted
+     - printed
+   * - largest device voltage at 0 dBm and 1.32 V (bypass_stress)
+     - 1.447
+     - 1.463
+     - 1.469
+     - V
+     - extracted
+     - 1.5
+   * - supply power with the bias current (mode_change)
+     -
+     - 0.287
+     -
+     - mW
+     - extracted
+     - 0.5
+   * - bias pin voltage in bypass (mode_change)
+     - 0.561
+     - 0.584
+     - 0.667
+     - V
+     - extracted
+     - 0.4 to 0.7 (printed)
+   * - time from a byp edge to the gain within 1 dB (mode_change)
+     - 53
+     - 82
+     - 159
+     - ns
+     - extracted
+     - 1000
+   * - model gain minus transistor gain in bypass (model)
+     - -0.0002
+     - -0.0002
+     - 0.001
+     - dB
+     - model
+     - -0.5 to 0.5
+
+The bypass's P1dB lies above the top of its sweep: up to +3 dBm its gain stays within 1 dB of its
+small-signal value (p1db_bypass at tt). The schematic figures and the crossings outside the four
+corners are in the README and in ``doc/crossings.rst``. At 1.32 V and input P1dB no device of the
+amplifier sees more than 1.39 V (ff_cold, bank_stress).
 
 Curves
 ------
 
 The curves are drawn by ``tools/datasheet_plots.py`` (``make datasheet``) from the run folders of
-the last ``signoff run`` (the extracted assembly), of the sweeps in ``benches/datasheet.toml`` and of
-the block benches in ``benches/blocks.toml``.
+the ``signoff run`` that ``.ci/run`` made on this release (the extracted assembly), of the sweeps in
+``benches/datasheet.toml`` and of the block benches in ``benches/blocks.toml``. The gain of both
+modes against input power comes from the p1db and p1db_bypass benches at tt.
 
 .. image:: images/nf.png
 .. image:: images/s11_gain.png
 .. image:: images/compression.png
+.. image:: images/modes.png
 .. image:: images/smith.png
 .. image:: images/tank.png
 .. image:: images/gmid.png
 
 The tank picture holds the tt run of the tank bench alone (the extracted tank with a stand-in for
-the core), which is the only corner run of that bench. With its stand-in it picks code 2 at tt,
-one below the whole circuit's 3. The picture of the assembly is under
-Design, and those of the four blocks are in the README.
+the core), which is the only corner run of that bench. With its stand-in it picks code 4 at tt,
+one above the whole circuit's 3. The picture of the assembly is under
+Design, and those of the five blocks are in the README.
 
 Changes from the source design
 ------------------------------
@@ -240,7 +392,8 @@ Finger split (sweep_fingers)
 .. image:: images/sweep_fingers.png
 
 Ls against Cex (sweep_cex)
-   With M1's drain on an ideal node, each Cex from none to twice the drawn 235 fF gets the Ls and Lg
+   With M1's drain on an ideal node, each Cex from none to twice 235 fF (one 12.45 um square, the
+   Cex drawn before the bypass) gets the Ls and Lg
    that give a 50 ohm input at 2.45 GHz through the drawn pad (its extracted 100 fF and its diode
    pair). Without Cex, Ls is 1.15 nH, NF 2.02 dB and the Gamma error 0.37. At the drawn Cex, Ls is
    1.45 nH, NF 1.80 dB and the Gamma error 0.099, the least of the sweep; half the drawn Cex gives
@@ -249,7 +402,11 @@ Ls against Cex (sweep_cex)
    area that suited the 100 fF pad of the plan: on the whole extracted circuit it gave 0.1 dB less NF
    at ss_hot than the earlier size, with the Gamma error inside its 0.12 budget (design notes,
    Re-centring on the assembly). The drawn Ls and Lg (1.4 and 6.4 nH) differ from the sweep's
-   because the sweep leaves out the cascode, Rg and the wires.
+   because the sweep leaves out the cascode, Rg and the wires. With the bypass, Cex is drawn as a
+   6.5 um square across M1 and a 9.9 um square in series with the 240 um switch that removes it
+   in bypass. Their area is 90% of the single square's, and the switch's junctions bring the
+   total back near 235 fF in the amplifier mode (design notes, The bypass's cost in the amplifier
+   mode). The sweep was not rerun with the split Cex.
 
 .. image:: images/sweep_cex.png
 
@@ -263,21 +420,43 @@ Lg
    moves S11 and the Gamma error first.
 
 Ls and the mirror ratio
-   The Ls model carries 2*pi*f*L/Q of series resistance (1.44 ohm at 1.4 nH and Q 15), which is
-   also its DC resistance in simulation. M1's source drop is matched by M3's degeneration (about
-   23 ohm at ratio 20), so a real Ls with a different DC resistance moves the mirror ratio. Worked
-   by hand from gm/Id of 11 S/A at 4 mA, each ohm of difference moves M1's source by about 4 mV and
-   its current by about 4%. No bench sweeps it. The
-   function bench's mirror ratio of 20.27 to 20.54 holds for the modelled resistance only.
+   The Ls model carries its 2.45 GHz loss (2*pi*f*L/Q, 1.44 ohm at 1.4 nH and Q 15) apart from its
+   dc resistance, which is 0.2 ohm, the middle of the 0.1 to 0.3 ohm that a 1.4 nH bond wire or
+   down-bond has. M3's source sits on vss, so the mirror ratio follows Ls's dc resistance only
+   through M1's source drop (under 1.2 mV). At tt the ratio reads 20.27 at 0.1 ohm and 20.07 at
+   0.3 ohm, over the four corners 19.75 to 20.32 at those two ends and 19.85 to 20.21 at 0.2 ohm
+   (dc operating point of the function bench's extracted netlists). A down-bond outside that
+   range moves the ratio by about 5% an ohm.
 
 Largest safe input
-   At 1.32 V the largest device voltage is 1.39 V at input P1dB and reaches 1.59 V at -10 dBm
-   (ss_cold, bank_stress), above the 1.5 V rating. Inputs above P1dB (about -20 dBm) are not safe
-   for long. The bypass gain step of later work serves strong blockers.
+   In the amplifier mode the largest device voltage at 1.32 V is 1.39 V at input P1dB and
+   reaches 1.58 V at -10 dBm (ss_cold, bank_stress), above the 1.5 V rating, so inputs above P1dB
+   (about -20 dBm) are not a supported state of that mode. In bypass every device on the pad,
+   gate and path nodes stays at or under 1.47 V at 0 dBm and 1.32 V (bypass_stress at tt,
+   ff_cold and ss_cold), so inputs up to 0 dBm are served by the bypass.
+
+Switching between the modes
+   The amplifier holds its gain up to about -20 dBm (P1dB). In bypass the NF is about 18 dB and
+   the gain about -5 dB, which with the mixer's own noise behind it puts the bypass's floor near
+   -75 dBm in a 1 MHz channel ("jewlna architecture", Bypass gain step), so the two modes overlap
+   by more than 40 dB. The radio's gain control can switch with hysteresis anywhere between -35
+   and -25 dBm, for example to bypass above -25 dBm and back below -35 dBm. A change takes at most
+   159 ns (mode_change, ss_cold) until the gain lies within 1 dB of the new mode's, and en
+   low opens every branch whatever byp is.
+
+Model linearity
+   The model compresses with a cubic fitted at its P1dB, so its IIP3 lies 9.6 dB above its P1dB,
+   while the transistors' lies about 15 dB above in the amplifier mode. At tt the model gives
+   -10.2 dBm against the circuit's -5.2 dBm, and in bypass +12.6 dBm
+   against +4.5 dBm (model bench). The model is therefore pessimistic for
+   intermodulation in the amplifier mode and optimistic in bypass, and a system simulation that
+   needs IIP3 should take the circuit's figure.
 
 Enable timing
-   After en rises, the bias settles within 90 ns at every corner (function bench) and the gain
-   follows. The model holds its output at zero while en is low and comes within 10% of its final
+   After en rises, M1's current comes within 10% of its final value within 140 ns at every corner
+   (136 ns at ss_cold, function bench) and the gain follows. vcas settles before the fast start
+   releases M1's gate, and M1's current in the bench's window lies within 2.5% of its dc value
+   (design notes, A bias that had not settled). The model holds its output at zero while en is low and comes within 10% of its final
    gain 1 us after en rises, the settle row's limit.
 
 Tank code

@@ -341,7 +341,7 @@ hand. The table also holds the findings that were read in the release's netlists
      - minor
      - The cost is budgeted at 0.08 dB at ss_hot and at ff, 105 C, 1.08 V, and measured there.
      - noise bench before and after, recorded in the design notes (The bypass's cost against
-       the budget): 0.056 dB at tt, 0.072 dB at ss_hot and 0.061 dB at ff, 105 C, 1.08 V.
+       the budget): 0.053 dB at tt, 0.071 dB at ss_hot and 0.059 dB at ff, 105 C, 1.08 V.
    * - V1
      - With M1's gate at its bias and M2 off, M1 sits in triode with its whole channel under the
        gate. The pad then carries too much capacitance for a resistive match: the best shunt

@@ -442,7 +442,8 @@ The bypass's cost against the budget
    diffusion rather than its two outer ones by 0.005. The series switch's drain is now its middle
    strip, and the match switch has two fingers with its drain on the shared strip; F - 1 fell by
    0.007. The cost is then 0.056 dB at tt, 0.072 dB at ss_hot and 0.061 dB at ff, 105 C, 1.08 V
-   (``signoff sim signoff/jewlna.toml noise`` at each, extracted). The Cex switch stays at 240 um,
+   (``signoff sim signoff/jewlna.toml noise`` at each, extracted), and 0.053, 0.071 and 0.059 dB
+   in the release's run by ``.ci/run``, after the hold on vcas came out. The Cex switch stays at 240 um,
    since a wider one leaves more of Cex in bypass, where the match has the least margin (ss_cold).
 
 Switch stress at the pad
@@ -502,7 +503,7 @@ Ls's dc resistance
    degeneration kept, the ratio read 21.3 to 21.6 at tt at 0.1 to 0.3 ohm (dc operating point of
    the extracted assembly). The coil model now sets its dc resistance apart, Ls is 0.2 ohm at dc,
    and the degeneration is removed: the ratio reads 20.27 and 20.07 at tt at 0.1 and 0.3 ohm, and
-   19.75 to 20.32 over the four corners (same deck).
+   19.75 to 20.32 over the four corners at 0.1 and 0.3 ohm (same deck).
 
 Assembly wiring
    The first assembly script named the bypass block's height with the name of the bypass drive's
@@ -574,6 +575,16 @@ A time-zero point that never settles
    node) and converged with no shunt and at 1e12, 1e13 and 1e14 ohm (hand decks of the function
    run at ss_cold). The bench sets 1e14 ohm, 10 fA/V a node, the one value that converged on both
    layouts.
+
+The length of CI
+   ``.ci/run`` on this release took 2990 s on 8 cores, against the 30 minutes aimed at. The
+   jewlna configuration's rows took 1038 s and its four planted faults 1727 s. The m1_decade
+   fault took nearly all of that: its failing row is the model's gain, so it reruns the model
+   bench at the four corners, which ran two at a time (00:20:58 to 00:49:30 by the run folders'
+   times). The model bench alone takes about 16 minutes at tt, mostly the circuit's IIP3 sweeps
+   in both modes, and on the faulted circuit its compression search stepped on from -20 to 0 dBm.
+   The other faults took under a minute each. The fault stays as planted; a shorter model bench
+   is open work.
 
 Two layout builds side by side
    The kit's PCell library writes its preprocessed modules under fixed names into the temp folder

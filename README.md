@@ -60,9 +60,14 @@ bank units by bit weight with dummies at the row ends. Each block has its own co
 kind analog in `signoff/` (DRC, LVS, extraction and one row on the block alone), and every block
 passes there.
 
-The assembly (`layout/lna_top.py`, 69,326 um2) places the four blocks' GDS, the kit's 80 um
-bondpad on topmetal2 over topmetal1 above the core's input capacitor, and the kit's diodevdd_2kv
-and diodevss_2kv beside the pad. The bias and replica blocks are mirrored below the core, with
+The bypass block draws its four switches in one row under their 50 kOhm gate feeds, with the
+attenuator and the match resistor at the pad end, the series and match switches' pad-side drains on
+their shared middle strips, c2 above the row and the drive's gates at the far end.
+
+The assembly (`layout/lna_top.py`, 73,576 um2) places the five blocks' GDS, the kit's 80 um
+bondpad on topmetal2 over topmetal1 above the core's input capacitor, the bypass block beside the
+pad with the wires of byp and its drive, and the kit's diodevdd_2kv and diodevss_2kv beside the
+pad. The bias and replica blocks are mirrored below the core, with
 their substrate ties facing the core's tie ring across a 10 um channel that carries enb and vcas
 on metal2, vdd on metal4 and a vss bus on metal1. out leaves the core on metal3 and reaches the
 tank on topmetal1, 10.6 um clear of the pad's plate. The script reads every block port from the
@@ -76,6 +81,7 @@ reached. `signoff/lna_top.toml` passes DRC, LVS and its S11 row on the extracted
 | lna_bias | ![lna_bias](doc/images/lna_bias.png) |
 | lna_replica | ![lna_replica](doc/images/lna_replica.png) |
 | lna_tank | ![lna_tank](doc/images/lna_tank.png) |
+| lna_bypass | ![lna_bypass](doc/images/lna_bypass.png) |
 
 The pictures come from `make images` (`tools/layout_png.py`). `tools/rules.py` measures LU.b and
 the wide-metal spacing rules on every drawn cell in CI. The sign-off simulates the assembly from
@@ -90,7 +96,7 @@ extracted wiring capacitance, the pad's plate among them.
 Two runs give the figures below, on the design of this release.
 
 - Extracted: `signoff run signoff/jewlna.toml`, which simulates the drawn assembly from its
-  extraction (the four blocks, the wires between them, the pad's plate and its two diodes), with
+  extraction (the five blocks, the wires between them, the pad's plate and its two diodes), with
   the coils lumped.
 - Schematic: `signoff sim signoff/jewlna.toml rf noise --schematic --samples 0` at the four
   corners. The schematic of the assembly carries no wiring, so it lacks the pad's plate (100 fF
@@ -102,41 +108,62 @@ The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the wo
 
 | figure (bench) | schematic, tt | schematic, worst | extracted, tt | extracted, worst | limit |
 |---|---|---|---|---|---|
-| noise figure, 2.40 to 2.48 GHz (noise) | 2.81 dB | 3.45 dB, ss_hot | 2.73 to 2.82 dB | 3.62 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
-| S11, 2.40 to 2.48 GHz (rf) | -10.1 dB | -8.8 dB, ff_cold | -13.1 dB | -12.6 dB, ff_cold | -8 dB |
-| gain, available source voltage to mixer gate, 2.45 GHz (rf) | 25.1 dB | 24.1 dB, ss_hot | 26.2 dB | 25.0 dB, ss_hot | 12 dB |
-| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.061 | 0.081, ff_cold | 0.091 | 0.115, ff_cold | 0.25 |
-| least Rollett K, 0.1 to 10 GHz (rf) | 11.4 | 9.74, ff_cold | 7.70 | 6.15, ss_cold | above 1 |
-| largest abs(Delta), 0.1 to 10 GHz (rf) | 0.879 | 0.887, ss_cold | 0.906 | 0.917, ss_cold | below 1 |
-| supply power with the bias current (function) |  |  | 5.11 mW |  | 10.4 mW |
-| input P1dB, single tone (p1db) |  |  | -20.4 dBm |  | -25 dBm |
-| IIP3, tones at 2.44 and 2.45 GHz (iip3) |  |  | -5.4 dBm |  | -12 dBm (stretch) |
-| transient gain from enable (function) |  |  | 26.1 dB | 24.9 dB, ss_hot | 12 dB |
-| gain over 10 mismatch samples at tt (rf) |  |  | 25.92 to 26.33 dB |  | 12 dB |
-| cascode node Vx (function) |  |  | 0.296 V | 0.2526 V, ss_hot | 0.25 to 0.35 V |
+| noise figure, 2.40 to 2.48 GHz (noise) | 2.89 dB | 3.54 dB, ss_hot | 2.78 to 2.87 dB | 3.69 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
+| S11, 2.40 to 2.48 GHz (rf) | -9.5 dB | -8.2 dB, ff_cold | -12.6 dB | -12.3 dB, ss_hot | -8 dB |
+| gain, available source voltage to mixer gate, 2.45 GHz (rf) | 24.9 dB | 23.8 dB, ss_hot | 25.9 dB | 24.7 dB, ss_hot | 12 dB |
+| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.081 | 0.101, ff_cold | 0.103 | 0.123, ff_cold | 0.25 |
+| least Rollett K, 0.1 to 10 GHz (rf) | 11.2 | 9.28, ff_cold | 7.76 | 6.23, ss_cold | above 1 |
+| largest abs(Delta), 0.1 to 10 GHz (rf) | 0.882 | 0.890, ss_cold | 0.909 | 0.920, ss_cold | below 1 |
+| supply power with the bias current (function) |  |  | 5.08 mW |  | 10.4 mW |
+| input P1dB, single tone (p1db) |  |  | -19.9 dBm |  | -25 dBm |
+| IIP3, tones at 2.44 and 2.45 GHz (iip3) |  |  | -5.2 dBm |  | -12 dBm (stretch) |
+| transient gain from enable (function) |  |  | 25.9 dB | 24.7 dB, ss_hot | 12 dB |
+| gain over 10 mismatch samples at tt (rf) |  |  | 25.73 to 26.06 dB |  | 12 dB |
+| cascode node Vx (function) |  |  | 0.297 V | 0.2523 V, ss_hot | 0.25 to 0.35 V |
 | M2 above its saturation voltage (function) |  |  |  | 0.119 V, ss_cold | 0.1 V at ss_cold and ss_hot |
-| mirror ratio (function) |  |  | 20.38 | 20.54, ss_cold | 19 to 21 |
-| bias pin voltage while enabled (function) |  |  | 0.589 V | 0.672 V, ss_cold | 0.4 to 0.7 V |
+| mirror ratio (function) |  |  | 20.25 | 20.45, ss_hot | 19 to 21 |
+| bias pin voltage while enabled (function) |  |  | 0.583 V | 0.666 V, ss_cold | 0.4 to 0.7 V |
 | vcas at ss_cold (function) |  |  |  | 0.896 V | 0.9 V |
-| enable to settled bias (function) |  |  | 43 ns | 88 ns, ss_hot | 1000 ns |
-| current with enable low (function) |  |  | 0.004 uA | 0.012 uA, ss_hot | 1 uA |
-| current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.40 uA | 1 uA |
-| NF at ff, 105 C, 1.08 V (noise) |  |  |  | 3.62 dB | 4.0 dB |
+| enable to settled bias (function) |  |  | 95 ns | 136 ns, ss_cold | 1000 ns |
+| current with enable low (function) |  |  | 0.014 uA | 0.045 uA, ff_cold | 1 uA |
+| current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.48 uA | 1 uA |
+| NF at ff, 105 C, 1.08 V (noise) |  |  |  | 3.68 dB | 4.0 dB |
 | largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.39 V, ff_cold | 1.5 V |
 | largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.37 V, ff_cold | 1.5 V |
-| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) |  |  | 1.46 V | 1.59 V, ss_cold | printed only |
-| model gain at 2.45 GHz (model) |  |  | 26.16 dB | 24.97 dB, ss_hot | 12 dB |
-| model gain minus transistor gain (model) |  |  | -0.011 dB | -0.014 dB, ff_cold | -0.5 to 0.5 dB |
-| model input P1dB (model) |  |  | -20.5 dBm | -21.7 dBm, ff_cold | printed beside p1db |
+| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) |  |  | 1.45 V | 1.58 V, ss_cold | printed only |
+| model gain at 2.45 GHz (model) |  |  | 25.89 dB | 24.73 dB, ss_hot | 12 dB |
+| model gain minus transistor gain (model) |  |  | -0.009 dB | -0.012 dB, ff_cold | -0.5 to 0.5 dB |
+| model input P1dB (model) |  |  | -19.8 dBm | -21.2 dBm, ff_cold | printed beside p1db |
+
+In bypass (en and byp high), on the extracted assembly:
+
+| figure (bench) | tt | worst | limit |
+|---|---|---|---|
+| S11, 2.40 to 2.48 GHz (rf_bypass) | -12.8 to -10.4 dB | -9.6 dB, ss_cold | -8 dB |
+| gain, available source voltage to mixer gate, 2.45 GHz (rf_bypass) | -5.08 dB | -5.64 dB, ss_hot | -10 to 0 dB |
+| least Rollett K, 0.1 to 10 GHz (rf_bypass) | 26.0 | 23.7, ff_cold | above 1 |
+| largest abs(Delta), 0.1 to 10 GHz (rf_bypass) | 0.912 | 0.922, ss_hot | below 1 |
+| noise figure, 2.40 to 2.48 GHz (noise_bypass) | 17.8 to 18.1 dB |  | printed (20 dB) |
+| input P1dB, single tone up to +3 dBm (p1db_bypass) | above 3.0 dBm |  | -5 dBm |
+| largest device voltage at 0 dBm, 1.32 V (bypass_stress) | 1.46 V | 1.47 V, ss_cold | 1.5 V |
+| largest diode forward current at 0 dBm, 1.32 V (bypass_stress) | 52.9 uA |  | printed (1000 uA) |
+| largest switch junction forward current at 0 dBm, 1.32 V (bypass_stress) | 1.10 uA |  | printed (10 uA) |
+| supply power with the bias current (mode_change) | 0.287 mW |  | 0.5 mW |
+| bias pin voltage (mode_change) | 0.584 V | 0.667 V, ss_cold | printed (0.4 to 0.7 V) |
+| byp edge to the gain within 1 dB of the new mode's (mode_change) | 82 ns | 159 ns, ss_cold | 1 us |
+| model gain minus transistor gain (model) | -0.0002 dB | 0.001 dB, ss_hot | -0.5 to 0.5 dB |
 
 The model figures come from the model bench (`tools/model_bench.py`), which takes the model's
 parameters from runs of the extracted assembly at the same corner (the front with its output held,
-and the tank coil with the mixer load) and runs the model in Icarus. The extracted run ends with
-SIGNOFF PASS, with every row met at every corner, and `signoff/pending` lists nothing. The
-datasheet is `doc/datasheet.rst`. The crossings outside the four corners are in
-`doc/crossings.rst`, the design notes in `doc/notes.rst` and the review of the plan in
-`doc/design_review.rst`. Above input P1dB the swing keeps growing, so at -10 dBm a device sees up
-to 1.59 V at ss_cold and 1.32 V. The bypass gain step of later work is what makes such inputs safe.
+and the tank coil with the mixer load, in both modes) and runs the model in Icarus. The extracted
+run is the one that `.ci/run` made on this release. It ends with SIGNOFF PASS, with every row met
+at every corner, and `signoff/pending` lists only the bias rows over mismatch, which are not built
+yet. The bypass's NF cost in the amplifier mode is 0.053 dB at tt, 0.071 dB at ss_hot and
+0.059 dB at ff, 105 C, 1.08 V, the largest NF over the band against the release before the bypass
+rebuilt and run on the same bench. The datasheet is `doc/datasheet.rst`. The crossings outside the
+four corners are in `doc/crossings.rst`, the design notes in `doc/notes.rst` and the review of the
+plan in `doc/design_review.rst`. Above the amplifier's P1dB the swing keeps growing, so at -10 dBm a
+device sees up to 1.58 V at ss_cold and 1.32 V, and strong inputs are taken in bypass.
 
 ## Tools
 
@@ -149,7 +176,7 @@ The project needs these tools, which it does not contain:
 - Python 3 with numpy and the klayout module, pytest for the tests and matplotlib for the curves.
 - Icarus Verilog and Verilator, for the real-number model and its testbench.
 
-jewlna has no synthesised logic, since enable and the tune code are static pins decoded by
+jewlna has no synthesised logic, since enable, byp and the tune code are static pins decoded by
 transistors, so no OpenROAD flow runs.
 
 ## Commands
