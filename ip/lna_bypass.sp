@@ -18,7 +18,7 @@ xinvn bypass amplify vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * the pad sits at 0 V dc, so the attenuator comes first and holds the switches' channels there.
 * a switch then sees the attenuated swing, not the pad's 0.8 V peak at 0 dBm, which would take
 * its gate-channel voltage past 1.5 V and forward-bias its junctions.
-* about 560 ohm: about -6 dB from the available source voltage to the mixer gate
+* about 560 ohm: about -5 dB from the available source voltage to the mixer gate
 xatten pad near vss rppd w=1u l=1.92u b=0
 * each switch gate is fed through 50 kOhm with no decoupling, so it follows its channel's swing
 * two fingers: its larger gate capacitance makes the gate follow the channel more closely, which

@@ -21,7 +21,7 @@ xm2b out vdd xb vss sg13_lv_nmos w=480u l=0.25u ng=120 rfmode=1
 xcex gate src cap_cmim w=6.5u l=6.5u
 xcexsw gate cexb cap_cmim w=9.9u l=9.9u
 
-* cex switch: m1's finger, so that its 3 ohm adds under 0.02 dB of nf in the amplifier mode
+* cex switch: m1's finger, so that its 3 ohm adds about 0.025 dB of nf at ss_hot in the amplifier mode
 xcexon cexb cexgate src vss sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 * 50 kOhm gate feed: the open switch's gate follows the swing on cexb in bypass
 xcexgate amplify cexgate vss rppd w=0.5u l=16u b=5
