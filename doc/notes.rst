@@ -453,6 +453,11 @@ Switch stress at the pad
    end of its resistor, so the switches see the attenuated swing; the series switch on the pad
    side has two fingers, whose larger gate capacitance makes its gate follow more closely. The
    largest voltage is then under 1.5 V at tt, ff_cold and ss_cold (bypass_stress, extracted).
+   The bench reads 120 to 150 ns after its start, while M1's gate returns through Rg in about
+   0.37 us. Hand decks of the bypass_stress runs held for 1.5 us read the largest voltage at 1.47
+   to 1.5 us as 1.4635 V at tt and 1.4686 V at ss_cold, against 1.4636 and 1.4687 V in the bench's
+   window, and M1's own voltage within 4 mV (extracted). The series switch's gate to bulk, left
+   out because its channel is on, reaches 1.499 V at tt and is printed.
 
 Output loading and the tank codes
    A single series switch with the middle node grounded leaves c2 from out to ground in the
@@ -491,7 +496,12 @@ The gain after the return from bypass
    level from the last 50 ns of the run, so its band lies around 27.32 dB. Against the ac gain
    the gain enters the 1 dB band at about 140 ns and stays there (largest 27.34 dB against
    27.81 dB), so the row's figure of 159 ns holds (mode_change at ss_cold, extracted, read from
-   its gain track).
+   its gain track). The same holds the other way: 100 ns after byp rises the bypass gain sits
+   0.38 to 0.46 dB below the ac gain of rf_bypass, because M1's gate moves with M1's change to
+   triode and returns through Rg. Read against the ac gains of the same run, the gain settles
+   within 1 dB in 20, 20, 24 and 16 ns into bypass and 82, 127, 53 and 151 ns back to the
+   amplifier at tt, ss_hot, ff_cold and ss_cold, against the bench's 82, 131, 53 and 159 ns
+   (gain tracks of the mode_change runs of the CI run, extracted).
 
 Enable for the bypass block
    The bias block's en pin lies between its metal2 tracks with no room for a via. The bypass
@@ -577,8 +587,9 @@ A time-zero point that never settles
    layouts.
 
 The length of CI
-   ``.ci/run`` on this release took 2990 s on 8 cores, against the 30 minutes aimed at. The
-   jewlna configuration's rows took 1038 s and its four planted faults 1727 s. The m1_decade
+   ``.ci/run`` on this release took 2990 s on 8 cores, and 3059 s on a second clean clone after a
+   change of comments, against the 30 minutes aimed at. In the first run the jewlna
+   configuration's rows took 1038 s and its four planted faults 1727 s. The m1_decade
    fault took nearly all of that: its failing row is the model's gain, so it reruns the model
    bench at the four corners, which ran two at a time (00:20:58 to 00:49:30 by the run folders'
    times). The model bench alone takes about 16 minutes at tt, mostly the circuit's IIP3 sweeps
