@@ -8,8 +8,6 @@ function: whole jewlna from enable, then a -40 dBm tone at 2.45 GHz
 .csparam ten = {t_en}
 .csparam ttone = {t_tone}
 .csparam tstop = {t_stop}
-* m2 is drawn in fingers of 4 um, so one finger carries 1/m2_fingers of m1's current
-.csparam m2_fingers = 120
 
 * 0.1 pA/V from every node to ground, well under the leakage that the off-current row reads: with
 * enable low at ss_cold, the tank's cut tap chain, the bypass drive's nand stack and the bias
@@ -29,12 +27,6 @@ xdut rf out ibias en byp tune0 tune1 tune2 vdd 0 lna
 vmixer_supply mixer_supply 0 {vdd}
 xmixer out mg mixer_supply 0 mixer_load
 
-* one finger of m2, set to m2's bias after the run for its saturation voltage
-vprobe_drain probe_drain 0 dc 0
-vprobe_gate probe_gate 0 dc 0
-vprobe_source probe_source 0 dc 0
-xprobe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=4u l=0.13u ng=1
-
 ven en_drive 0 dc {vdd} pulse(0 {vdd} {t_en} 100p 100p 1 2)
 ren en_drive en 1k
 vbyp byp_drive 0 0
@@ -52,7 +44,10 @@ set wr_singlescale
 set wr_vecnames
 .include code_loop.sp
 
+* m2's own operating point, so that its margin carries m2's own mismatch draw; the extracted
+* assembly names it xcore_xm2 (tools/extracted.py writes the core's devices back by name)
 save v(src) v(mg) v(xdut.xfront.xtop.xcore_x) v(xdut.xfront.xtop.xcore_xb) v(xdut.xfront.xtop.vcas) v(ibias) i(vdd) i(vpin) l.xdut.xfront.xls.l1#branch
+save @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[vds] @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[vdss] @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[ids]
 tran 5p $&tstop 0 5p
 
 * bias and supply before the tone, off state before enable
@@ -91,23 +86,18 @@ echo "t_start = $&t_start" >> tone.txt
 echo "t_stop = $&t_stop" >> tone.txt
 wrdata tone.dat v(src) v(mg)
 
-* m2's margin above saturation, from the probe finger at m2's averaged bias
-* the tran vectors are out of reach once op makes its own plot, so they pass as variables
-set probe_vd = "$&vxb_v"
-set probe_vs = "$&vx_v"
-set probe_im1 = "$&i_m1"
-alter vprobe_drain dc = $&vxb_v
-alter vprobe_gate dc = $&vcas_v
-alter vprobe_source dc = $&vx_v
-op
-let probe_vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
-let probe_ratio = m2_fingers*@n.xprobe.nsg13_lv_nmos[ids]/$probe_im1
-if abs(probe_ratio - 1) > 0.1
-  echo "error: the probe finger carries $&probe_ratio of m2's finger current, so it does not copy m2's bias"
+* m2's margin above saturation, from m2's own drain-source and saturation voltages
+meas tran m2_vds avg @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[vds] from=$&t_on_from to=$&t_on_to
+meas tran m2_vdsat avg @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[vdss] from=$&t_on_from to=$&t_on_to
+meas tran m2_ids avg @n.xdut.xfront.xtop.xcore_xm2.nsg13_lv_nmos[ids] from=$&t_on_from to=$&t_on_to
+* the device read must be m2: it carries m1's current
+let m2_share = m2_ids/i_m1
+if abs(m2_share - 1) > 0.05
+  echo "error: the device read as m2 carries $&m2_share of m1's current, so it is not m2"
   quit 1
 end
-let m2_margin_v = $probe_vd - $probe_vs - probe_vdsat
-print probe_vdsat probe_ratio m2_margin_v
+let m2_margin_v = m2_vds - m2_vdsat
+print m2_vdsat m2_share m2_margin_v
 
 .endc
 .end
