@@ -9,11 +9,12 @@ function: whole jewlna from enable, then a -40 dBm tone at 2.45 GHz
 .csparam ttone = {t_tone}
 .csparam tstop = {t_stop}
 
-* 0.1 pA/V from every node to ground, well under the leakage that the off-current row reads: with
+* 1 pA/V from every node to ground, well under the leakage that the off-current row reads: with
 * enable low at ss_cold, the tank's cut tap chain, the bypass drive's nand stack and the bias
 * block's off stack are held only by leakage, and the operating point at time zero failed with no
-* shunt and with 1e15 ohm on different layouts (design notes, A time-zero point that never settles)
-.option rshunt=1e13
+* shunt, with 1e13, 1e14 and 1e15 ohm and with a transient operating point, each on some layout or
+* seed (design notes, A time-zero point that never settles)
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 vbias_supply bias_supply 0 {vdd}
