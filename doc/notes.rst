@@ -575,16 +575,29 @@ A circuit whose gain expands first
    now steps the large level up from -20 dBm in 4 dB steps, at most six, and fits at the first
    level that compresses by 0.5 dB. The design still fits at -20 dBm at every corner.
 
+M2's margin from a probe finger
+   The function bench read M2's saturation voltage from a separate 4 um finger set to M2's
+   averaged bias after the run. Under mismatch that finger drew its own VT, so it no longer
+   copied M2 and stopped the bench in two of eight seeds (design review, B4). The bench now saves
+   M2's own drain-source and saturation voltages and current during the transient, as the
+   extracted assembly names it (``xcore_xm2``), and fails unless the device read carries M1's
+   current within 5%. On the same ss_cold run the two readings agree: 0.11919 V from M2 against
+   0.11916 V from the probe (hand deck of the function run, extracted).
+
 A time-zero point that never settles
    The function bench starts with en low and the tank on code 1 at ss_cold, where the tank's cut
    tap chain, the bypass drive's nand stack and the bias block's off stack are held by leakage
-   alone. The operating point ended in NaN there, with no message but the missing figures. With
-   rshunt at 1e15 ohm, a shunt on every node far above any leakage path, a hand deck of that point
-   converged, and so did 1e14 ohm. After the bypass switches' drains moved to their middle strips,
-   the transient's operating point failed at 1e15 ohm (timestep too small at the bias source's
-   node) and converged with no shunt and at 1e12, 1e13 and 1e14 ohm (hand decks of the function
-   run at ss_cold). The bench sets 1e14 ohm, 10 fA/V a node, the one value that converged on both
-   layouts.
+   alone. The operating point ended in NaN there, with no message but the missing figures. A shunt
+   from every node to ground (``rshunt``), far above any leakage path, rescued it, but no single
+   value held on every layout. After the bypass switches' drains moved to their middle strips the
+   transient's operating point failed at 1e15 ohm and converged at 1e12 to 1e14 ohm, and the bench
+   took 1e13 ohm. When the bench's probe finger for M2's margin was removed, the point failed
+   again at ss_cold (timestep too small) at 1e13 ohm, on the nominal run and on two of the ten
+   mismatch seeds, and with a transient operating point (``optran``) too, while 1e14 ohm failed as
+   well (hand decks of the ss_cold function run). It converged at 1e12 ohm, which the bench now
+   sets: 1 pA/V a node. At ss_cold it adds 0.08 nA to the off current (0.91 nA against 0.83 nA
+   at 1e13 ohm, hand deck and signoff sim of the function bench), far under the row's 1 uA, and it
+   adds to that reading rather than hiding any of it.
 
 The length of CI
    ``.ci/run`` on this release took 2990 s on 8 cores, and 3059 s on a second clean clone after a
