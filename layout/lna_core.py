@@ -121,12 +121,13 @@ def frange(start, stop, step):
 # one row: the cex switch, m1 fingers, then the m2 and m2b stack, whose units share diffusion as
 # x | m2 | xb | m2b | out | m2b | xb | m2 | x, the x strips shared with the next unit
 
-SWITCH_X = 6.0
+# the switch ends at the same x whatever its finger count, so that the cexb column stays over it
+SWITCH_X = 16.2 - SWITCH_FINGERS_PER_ROW * (SWITCH_LENGTH + 0.38)
 M1_X = SWITCH_X + SWITCH_FINGERS_PER_ROW * (SWITCH_LENGTH + 0.38) + 0.30 + 1.0
 STACK_X = M1_X + M1_FINGERS_PER_ROW * (M1_LENGTH + 0.38) + 0.30 + 2.6
 UNIT = 2 * (M2_LENGTH + 0.38) + 2 * (M2B_LENGTH + 0.38)
 STACK_END = STACK_X + UNITS_PER_ROW * UNIT + 0.30
-ROW_PITCH = 7.2
+ROW_PITCH = FINGER + 3.2
 
 # metal2 bands over each row's diffusion
 BAND_LOW, BAND_MIDDLE, BAND_HIGH = (0.25, 1.05), (1.6, 2.4), (2.95, 3.75)
