@@ -8,15 +8,19 @@ xswitch feed enb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xrfeed feed vcas vss rppd w=0.5u l=16u b=0
 
 * cascode replica
-* m2's finger at 4 uA/um at tt. Nearer weak inversion its vgs moves less with the feed
-* current, which swings 3:1 over the corners.
-xm2r vcas vcas xr vss sg13_lv_nmos w=12u l=0.13u ng=3
+* twelve of m2's fingers at 1 uA/um at tt. Nearer weak inversion its vgs moves less with the feed
+* current, which swings 3:1 over the corners. The kit draws l and w for each instance whatever its
+* area, and magic extracts a finger as an instance, so each finger adds its own draw to the average.
+xm2r vcas vcas xr vss sg13_lv_nmos w=48u l=0.14u ng=12
 
 * lower element
-* long-channel diode near 0.34 V: its vgs rises with vt at ss_cold, where the feed current is lowest
-xlow xr xr vss vss sg13_lv_nmos w=10u l=1u ng=2
-* triode shunt of about 25 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits highest
-xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=3.75u ng=1
+* long-channel diode: its vgs rises with vt at ss_cold, where the feed current is lowest. Half the
+* width of the first cut makes up most of what m2r's width took off vcas, and at the higher density
+* its vgs falls less with heat, so vx at ss_hot sits above vx at ss_cold.
+xlow xr xr vss vss sg13_lv_nmos w=5u l=1u ng=2
+* triode shunt of about 29 kOhm: takes more of the feed at 1.32 V and -40 C, where the diode sits
+* highest. It sets vx at ss_cold against ss_hot: a shorter shunt lowers the cold corner most.
+xshunt xr vdd vss vss sg13_lv_nmos w=0.5u l=4.4u ng=1
 
 * cascode gate switch
 * m2's gate alone is switched, so m3c keeps vcas and the bias stays on in bypass. a pmos

@@ -9,15 +9,15 @@ layout, top = draw.start("lna_replica")
 
 
 # substrate tie
-place("ptap1", {"w": "26u", "l": "1u"}, 0, 0)
+place("ptap1", {"w": "31.1u", "l": "1u"}, 0, 0)
 
 # nmos row, active tops at 7.0
 top_n = 7.0
-replica = Mos("nmos", 2.5, top_n - 4.0, 12.0, 0.13, 3, "top")
-low = Mos("nmos", 6.0, top_n - 5.0, 10.0, 1.0, 2, "top")
-shunt = Mos("nmos", 10.5, top_n - 0.5, 0.5, 3.75, 1, "top")
-pulldown = Mos("nmos", 15.8, top_n - 1.0, 1.0, 0.13, 1, "top")
-cas_pulldown = Mos("nmos", 17.6, top_n - 2.0, 2.0, 0.13, 1, "top")
+replica = Mos("nmos", 2.5, top_n - 4.0, 48.0, 0.14, 12, "top")
+low = Mos("nmos", 10.6, top_n - 2.5, 5.0, 1.0, 2, "top")
+shunt = Mos("nmos", 15.1, top_n - 0.5, 0.5, 4.4, 1, "top")
+pulldown = Mos("nmos", 20.9, top_n - 1.0, 1.0, 0.13, 1, "top")
+cas_pulldown = Mos("nmos", 22.7, top_n - 2.0, 2.0, 0.13, 1, "top")
 
 # channel tracks
 track_xr, track_vcas, track_enb, track_vdd, track_cas, track_bypass = 8.2, 8.8, 9.4, 10.0, 10.6, 11.2
@@ -26,10 +26,11 @@ track_xr, track_vcas, track_enb, track_vdd, track_cas, track_bypass = 8.2, 8.8, 
 replica.dummies(replica.y - 0.9)
 for x in (replica.x - 0.135, replica.right + 0.135):
     box("metal1", x - 0.1, 0.5, x + 0.1, replica.y - 0.6)
-for k in (1, 3):
+drains = range(1, replica.fingers, 2)
+for k in drains:
     replica.extend(k, replica.bar)
-box("metal1", replica.strip(1), replica.bar - 0.13, replica.strip(3) + 0.08, replica.bar + 0.13)
-replica.strap((0, 2), replica.y + 1.0, 1.6, replica.strip(2))
+box("metal1", replica.strip(1), replica.bar - 0.13, replica.strip(drains[-1]) + 0.08, replica.bar + 0.13)
+replica.strap(range(0, replica.fingers + 1, 2), replica.y + 1.0, 1.6, replica.strip(replica.fingers))
 via1(1.75, replica.y + 1.0)
 drop(1.75, replica.y + 1.0, track_xr)
 drop(replica.strip(2) + 0.25, replica.bar, track_vcas)
