@@ -7,8 +7,8 @@ xm1 x gate src vss sg13_lv_nmos w=240u l=0.13u ng=60 rfmode=1
 
 * cascode at 8.3 uA/um, well below m1's density, so that vcas stays under 0.9 V at ss_cold.
 * 0.14 um, because the kit's reverse short-channel effect then takes 9 mV off its vgs at ss_cold
-* for 0.007 dB of nf at tt, which widens the room between vx's floor and vcas's ceiling there.
-* A wider m2 costs far more: 720 um with m2b alike took 21 mV for 0.3 dB.
+* with no nf change to 0.01 dB at tt, which widens the room between vx's floor and vcas's ceiling
+* there. A wider m2 costs far more: 720 um with m2b alike took 21 mV for 0.3 dB at tt.
 xm2 xb vcas x vss sg13_lv_nmos w=480u l=0.14u ng=120 rfmode=1
 
 * stress divider with its gate at vdd: takes the top of the swing on out, so that no core
