@@ -15,8 +15,9 @@ xsense ref enb ibias ibias sg13_lv_pmos w=2u l=0.13u ng=1
 xpass top enb ibias ibias sg13_lv_pmos w=80u l=0.13u ng=40
 
 * mirror reference
-* m2's finger at ratio 20, so node mid tracks vx (about 35 mV lower, as m3c has the smaller vds)
-xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.13u ng=5
+* m2's finger and length at ratio 20, so node mid tracks vx (about 35 mV lower, as m3c has the
+* smaller vds)
+xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.14u ng=5
 * m1's finger at ratio 20, its source on vss: ls's dc resistance of 0.1 to 0.3 ohm lifts m1's
 * source by under 1.2 mV, about 1% of its current. The ratio read 19.75 to 20.32 over the corners.
 xm3 mid ref vss vss sg13_lv_nmos w=12u l=0.13u ng=3
@@ -32,9 +33,11 @@ xrg ref gate vss rppd w=0.5u l=21.725u b=5
 * fast start
 * xboost shorts rg until the rc delay on enb has run out, because rg (cin + ct) alone
 * takes over 1 us to settle at the slow corners
-* 104 kOhm and 1.9 pF hold xboost on for 100 to 200 ns, about as long as vcas takes to settle at ss_cold
+* 104 kOhm and 2.8 pF hold xboost on for about 150 to 300 ns. The reference settles with vcas, and
+* with 1.9 pF the gate was released a few mV high at ss_hot, which rg then took microseconds to
+* remove (the ratio read 2% high in the function bench's window).
 xdlyr enb dly vss rppd w=0.5u l=24.365u b=7
-xdlyc dly vss cap_cmim w=36u l=36u
+xdlyc dly vss cap_cmim w=36u l=54u
 * minimum-size inverter
 xlatep late dly vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xlaten late dly vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -17,7 +17,7 @@ track_ref, track_enb, track_gate, track_late, track_dly = 8.1, 8.7, 9.3, 9.9, 10
 
 # nmos row, active tops at 7.0
 top_n = 7.0
-cascode = Mos("nmos", 2.0, top_n - 4.0, 20.0, 0.13, 5, "top")
+cascode = Mos("nmos", 2.0, top_n - 4.0, 20.0, 0.14, 5, "top")
 mirror = Mos("nmos", 5.85, top_n - 4.0, 12.0, 0.13, 3, "top")
 pull_ref = Mos("nmos", 21.0, top_n - 1.0, 1.0, 0.13, 1, "top")
 pull_gate = Mos("nmos", 23.9, top_n - 0.5, 0.5, 0.13, 1, "top")
@@ -152,7 +152,7 @@ label("gate", 40.0, track_gate, "metal2_text")
 # reference and delay capacitors above the band
 plate_y = 18.8
 place("cmim", {"w": "45u", "l": "45u"}, 1.0, plate_y)
-place("cmim", {"w": "36u", "l": "36u"}, 48.0, plate_y)
+place("cmim", {"w": "36u", "l": "54u"}, 48.0, plate_y)
 top_plate(10.0, plate_y, track_ref - 0.15)
 metal3_down(10.35, 11.5, track_ref)
 top_plate(49.0, plate_y, track_dly - 0.15)
