@@ -332,9 +332,11 @@ hand. The table also holds the findings that were read in the release's netlists
      - The bias rows over 10 mismatch seeds fail on the release: Vx below 0.25 V in half the
        seeds, the mirror ratio above 21 in a quarter.
      - serious
-     - Not built with the bypass. It stays listed in ``signoff/pending`` with the rows over
-       mismatch.
-     - Listed in ``signoff/pending``.
+     - Built: rows of the project's own over 10 seeds at ss_cold and ss_hot on the function
+       bench, M2's margin read from M2 itself, a wider replica and M2 at 0.14 um (see W2 and W3).
+       Vx, vcas and M2's margin now hold at every seed. The ratio does not (W2).
+     - vx_mismatch, vcas_mismatch, m2_saturation_mismatch and mirror_ratio_mismatch (function
+       bench), with 3 sigma rows printed; the ratio row is listed in ``signoff/pending``.
    * - B5
      - The NF cost of the bypass was budgeted at tt only, while a loss costs more where the rest
        of the noise is hot.
@@ -357,14 +359,17 @@ hand. The table also holds the findings that were read in the release's netlists
      - A four times larger M3 may not close the mirror ratio row over mismatch, because the
        release's spread points to an offset at the slow corners as well as to M3's sigma.
      - serious
-     - Not built with the bypass (mismatch rows). Listed.
-     - Listed in ``signoff/pending``.
+     - Confirmed. The offset was the fast start releasing M1's gate before ref settled (held
+       1.5 times longer now), and the four-section mirror missed the row too (W2).
+     - mirror_ratio_mismatch, listed in ``signoff/pending``; design notes (The mirror ratio over
+       mismatch).
    * - V3
      - A PMOS copy of the bias current needs its own diode branch, about 1 mW, and would break
        the bypass power row if it stayed on in bypass.
      - minor
-     - Not built with the bypass. Listed with the mismatch rows.
-     - Listed in ``signoff/pending``.
+     - Confirmed: the copy drew 6.22 mW at tt. It was cut in bypass, where the pin fed one
+       section straight (0.287 mW), and it is not in the release (W6).
+     - Design notes (The mirror ratio over mismatch, attempt 3).
    * - V4
      - At 105 C the kit's diode to vss passes about 0.43 mA at -0.7 V, and a 20 um switch's
        junctions about 0.1 mA, so the pad's swing is rectified when hot.
@@ -421,3 +426,71 @@ hand. The table also holds the findings that were read in the release's netlists
      - minor
      - The degeneration is removed (N3), and the comment with it.
      - Read in ``ip/lna_bias.sp``.
+
+Revision 3, built: the bias over mismatch and a quieter amplifier
+-----------------------------------------------------------------
+
+Before the bias rows over mismatch were built, the proposed change (a cascoded long-channel copy of
+the pin current into four M3 sections, three of them cut in bypass, M2r four times wider, a wider
+M2b, and 8 um fingers on M1) was read by one reviewer who had no part in it, given only the
+specification and the plan. The reviewer ran short ngspice decks of its own with the kit's models
+and mismatch libraries, outside the project, and estimated the rest by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - 8 um fingers on M1 with M3 left at 4 um: the kit gives 1.20 times the current per um, so
+       the ratio reads 23.5 to 24.6 at every corner and M1 draws 4.8 mA.
+     - serious
+     - M1 stays at 4 um. The lever was measured with M3 at M1's finger in hand-edited copies
+       (0.36 dB less NF at tt), and needs the mirror and its bypass feed planned again.
+     - mirror_ratio row at every corner; design notes (Noise levers).
+   * - W2
+     - The kit draws a length error (2 nm sigma) and a width error for each instance whatever
+       its area, so at L = 0.13 um one instance moves by 2.5% of current. M1 as one instance
+       alone gives 2.7% of ratio sigma, and the whole change 3.3% at tt over 30 seeds (3 of the
+       first 10 outside 19 to 21). Vx's sigma only falls from 3.2 to 2.7 mV.
+     - serious
+     - M2r is drawn in twelve fingers, each its own instance in the extraction, and the M3
+       sections' fingers are instances too. M1 and M2 stay one instance each, since the RF model
+       adds a fixed gate resistance to each (as three row instances NF read 0.87 dB lower). Vx,
+       vcas and M2's margin hold over the seeds; the ratio row is missed after five attempts.
+     - The four mismatch rows; ``signoff/pending``; design notes (The mirror ratio over
+       mismatch).
+   * - W3
+     - Raising Vx breaks vcas at ss_cold: vcas is 0.894 V at Vx = 0.25 V and 0.916 V at 0.27 V,
+       so the window there is about 5 mV wide, and a wider M2r raises Vx more at ss_cold than at
+       ss_hot.
+     - serious
+     - M2 at 0.14 um, where the kit's reverse short-channel effect takes 9 mV off its VGS at
+       ss_cold, and the replica's lower diode and shunt re-centred so that Vx sits 6 mV higher at
+       ss_hot than at ss_cold (0.262 and 0.269 V nominal).
+     - vcas_mismatch and vx_mismatch rows.
+   * - W4
+     - An uncascoded long-channel copy chain moves the ratio with supply and corner: 18.9 at
+       ss_cold to 21.8 at ff_cold, and 19.7 to 21.2 over 1.08 to 1.32 V at tt.
+     - serious
+     - The copies were cascoded in the four-section mirror (its ratio read 19.85 to 20.97 over
+       the corners). That mirror is not in the release.
+     - Design notes (The mirror ratio over mismatch, attempt 3).
+   * - W5
+     - In bypass the pin current routed into the remaining section through a 10 um PMOS puts
+       the pin at 0.84 V at ss_cold.
+     - serious
+     - In the four-section mirror ref was closed onto the pin by a sense switch, so the pin sat
+       at M3's VGS (0.667 V at ss_cold). The release's mirror keeps the pin on M3's gate in both
+       modes.
+     - mode_change bench (pin voltage printed in bypass).
+   * - W6
+     - The new branches draw about 0.83 mA, so typical power lands near 6.07 mW.
+     - minor
+     - Confirmed at 6.22 mW at tt. The release keeps the single reference.
+     - supply_power row; design notes (The mirror ratio over mismatch).
+

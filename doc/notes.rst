@@ -57,6 +57,43 @@ Turn-on through Rg
    settles in 30 to 100 ns. The fast start overshoots M1's current by about 12% at tt before it
    settles.
 
+The mirror ratio over mismatch
+   The bias rows run over 10 fixed mismatch seeds at ss_cold and ss_hot on the function bench
+   (extracted assembly, ``signoff sim signoff/jewlna.toml function --corner ss_cold,ss_hot``).
+   The ratio row is still missed after the attempts below, and stays listed with its figure.
+
+   1. The release (3ca0c55, at 1e13 ohm shunts, where two of the ss_cold seeds did not converge):
+      ratio 19.43 to 21.74, 6 of 18 samples above 21, and Vx below 0.25 V in 7 of 18 (0.2446 V
+      at least).
+   2. The replica widened (M2r 48 um in twelve fingers at 0.14 um, the lower diode halved and
+      the shunt lengthened) and M2 at 0.14 um, on the release's mirror (92a061a): Vx, vcas and
+      M2's margin held at every seed, but the ratio read 18.94 to 22.91, 12 of 20 outside. M3c
+      no longer tracked M2's length (0.15 to 0.17 of ratio in a dc deck), and the fast start
+      released M1's gate while ref was still settling with vcas.
+   3. A cascoded long-channel copy of the pin current into four M3 sections, three of them cut
+      in bypass, on the release's replica (branch commit a774947): 18.31 to 21.83, 5 of 20
+      outside. It drew 6.22 mW at tt against the 6 mW aimed at, left 0.82 uA with enable low at
+      ff, 105 C, 1.08 V and read 20.97 at ff_cold. A dc reading of the same seeds put 4.0% of
+      current sigma on the M3 array against M1, and 0.9% and 0.7% on the NMOS and PMOS copies.
+   4. The copy chain of attempt 3 with the replica of attempt 2 and M3c at 0.14 um (not merged):
+      18.93 to 21.24, 4 of 20 outside, a 3 sigma band of 18.05 to 22.07 against 17.20 to 23.31
+      for attempt 5, and 5.29 mW at ss_cold against 4.39 mW. Vx, vcas and M2's margin held.
+   5. The design of this release: the release's mirror with M3c at M2's 0.14 um and the fast
+      start held 1.5 times longer (2.8 pF), with the replica of attempt 2 (5141362). Vx, vcas and
+      M2's margin hold at every seed, and the ratio reads 17.82 to 21.88, 4 of 20 outside (two
+      seeds, at both corners).
+
+   Every attempt is limited by M1. The kit's mismatch model draws a length error of 2 nm sigma
+   for each instance, whatever its size, which moves a 0.13 um device's current by about 2.5%,
+   and the extraction rebuilds M1 as one instance. A scratch copy with M1 as 60 instances read
+   19.12 to 20.36 on the seeds of attempt 3. M1 stays one instance because the kit's RF model is
+   fitted to the whole device: it adds a fixed gate resistance (rgo, 40 ohm) and a bulk network
+   to each instance, so with M1 and M2 drawn as one instance a row (tools/extracted.py changed to
+   share the fingers out) the noise bench read 1.91 to 2.01 dB at tt and 2.60 to 2.75 dB at
+   ss_hot, 0.87 dB under the same layout as one instance. That split was undone. The copy chain
+   of attempts 3 and 4 narrowed the spread but missed the row as well, at 1.1 mW and with less
+   margin on the off current and the ratio at ff_cold, so the release keeps the single reference.
+
 Tank
 ----
 
@@ -91,6 +128,53 @@ Tank centred on a stand-in core
    outside the range. The fixed capacitor is now 830 fF and the stand-in 0.33 pF in parallel with
    1.64 kOhm, the core's output admittance at tt. The whole circuit now picks code 3 at tt, 1 at
    ss_hot and 6 at ff_cold.
+
+Noise levers
+------------
+
+Each lever was measured on the extracted assembly by the noise breakdown at 2.45 GHz
+(``make breakdown``, and the same bench at ss_hot) and by the noise bench over the band, before
+and after, on copies of the run folders where a lever needed a hand edit. Before (9bb0a1f):
+F - 1 = 0.920 at tt (M1 0.485, M2 0.152, M2b 0.147, the rest 0.137) and 1.305 at ss_hot (M1
+0.646, M2 0.219, M2b 0.249), NF 2.78 to 2.88 dB at tt, 3.54 to 3.69 dB at ss_hot and 3.56 to
+3.68 dB at ff, 105 C, 1.08 V.
+
+M1's finger width
+   M1, M2, M2b and the Cex switch redrawn in 8 um fingers (30, 60, 60 and 30), with M3 as two
+   8 um fingers at 266.7 uA in hand-edited copies so that M1 still draws 4.0 mA: F - 1 = 0.774
+   at tt (M1 0.413, M2 0.117, M2b 0.112) and 1.102 at ss_hot, NF 2.45 to 2.52 dB at tt, 3.16 to
+   3.27 dB at ss_hot and 3.15 to 3.23 dB at ff, 105 C, 1.08 V, 0.36 dB less at tt. Of that, M1
+   and the switch take 0.24 dB and M2 and M2b 0.11 dB. It gives up 1.6 dB of P1dB (-21.5 dBm,
+   since the gain rises 0.9 dB), 55 mV of device voltage at -10 dBm, 1.8% of the core's area,
+   and moves Vx up 16 mV with the replica in 4 um fingers (0.343 V at ff_cold). S11, the Gamma
+   error, K and the bypass rows held there. It is not in this release: M3 must be M1's finger,
+   the bypass feeds one 12 um section of the mirror with the pin's 200 uA at M1's density, which
+   is one and a half 8 um fingers, and the ratio with 8 um fingers on M1 alone reads 23.5 to 24.6.
+   The finger change needs the mirror and the bypass feed planned again, with their own review.
+
+Capacitance at the cascode nodes
+   The extraction puts 121 fF of wiring on x and 140 fF on xb (67 fF between them, over the M2
+   stack). With all of it removed NF falls by only 0.049 dB at tt and 0.071 dB at ss_hot, and the
+   junctions, which remove 0.22 dB, already sit at the kit's shared-diffusion area. No change was
+   made.
+
+M2b's size and length
+   From 480 to 720 um and 0.20 to 0.30 um, M2b trades 0.06 to 0.08 dB of ss_hot NF for each 10 mV
+   of M2's margin at ss_cold (480 um at 0.20 um: 2.76 dB at tt and 0.102 V; 0.25 um: 2.83 dB and
+   0.119 V; 0.30 um: 2.93 dB and 0.129 V; 720 um at 0.25 um: 2.97 dB and 0.141 V), and a wider M2b
+   moves every tank code to 0. It stays at 480 um and 0.25 um, since the margin row over
+   mismatch needs the 0.119 V. A wider M2 and M2b (720 um each) for the vcas window cost 0.3 dB at
+   tt and took ss_hot to 4.10 dB; M2 at 0.14 um instead takes 9 mV off its VGS at ss_cold with no
+   NF change within 0.01 dB.
+
+The bypass's off path
+   Both pad resistors cut bound the path's cost at 0.025 dB at tt and 0.037 dB at ss_hot, and the
+   switches' junctions take a third of it (0.008 and 0.012 dB). No change was made.
+
+After the changes of this release (replica and M2's length) the breakdown is unchanged: F - 1 =
+0.920 at tt and 1.301 at ss_hot, NF 2.78 to 2.88 dB at tt and 3.53 to 3.68 dB at ss_hot (signoff
+sim of noise_breakdown and noise on 92a061a). The stretch targets of 2.4 dB at tt and 3.2 dB at
+ss_hot and at the hot crossing are not met.
 
 Compression and device stress
 -----------------------------
