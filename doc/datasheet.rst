@@ -386,8 +386,13 @@ Finger split (sweep_fingers)
    At 4 mA and 240 um, NFmin is 2.30, 1.79, 1.47 and 1.25 dB with fingers of 1, 2, 4 and 8 um,
    because the RF model's gate and substrate resistances scale with the finger count. M1 and M2 use
    the 4 um fingers that the block table of "jewlna architecture" (Blocks) sets. 8 um fingers give
-   0.23 dB less NFmin here, and an earlier run of the whole circuit gave 0.24 dB less Fmin with
-   them (design notes, Finger width), so the wider finger is a choice still open.
+   0.23 dB less NFmin here, and on the extracted assembly, redrawn with M1, M2, M2b and the Cex
+   switch in 8 um fingers and M3 in M1's finger, 0.36 dB less NF at tt and 0.41 dB less at ss_hot
+   (design notes, Noise levers). This release keeps 4 um. M3 must be M1's finger (with 8 um on M1
+   alone the ratio reads 23.5 to 24.6), and the scaled mirror that the plan asks for feeds one
+   12 um section with the pin's 200 uA in bypass, at M1's current density, which is one and a half
+   8 um fingers. The wider finger needs
+   the mirror and its bypass feed planned again, and it gives up 1.6 dB of P1dB.
 
 .. image:: images/sweep_fingers.png
 

@@ -26,7 +26,8 @@ Finger width
    With 2 um fingers the kit's RF model gave 2.77 dB of Fmin for the whole circuit at tt, with 4 um
    fingers 2.38 dB and with 8 um fingers 2.14 dB. The gate and substrate resistances of the RF model
    scale with the finger count, so fewer, wider fingers are quieter. M1 and M2 use 4 um fingers, and
-   M3, M3c and M2r copy them.
+   M3, M3c and M2r copy them. The 8 um finger was measured again on the extracted assembly and is
+   not taken (Noise levers).
 
 Cascode noise
    M2 gave about a quarter of the output noise at tt, through its gate resistance and the
@@ -75,7 +76,8 @@ The mirror ratio over mismatch
       outside. It drew 6.22 mW at tt against the 6 mW aimed at, left 0.82 uA with enable low at
       ff, 105 C, 1.08 V and read 20.97 at ff_cold. A dc reading of the same seeds put 4.0% of
       current sigma on the M3 array against M1, and 0.9% and 0.7% on the NMOS and PMOS copies.
-   4. The copy chain of attempt 3 with the replica of attempt 2 and M3c at 0.14 um (not merged):
+   4. The copy chain of attempt 3 with the replica of attempt 2 and M3c at 0.14 um (branch commit
+      7d114df, not merged):
       18.93 to 21.24, 4 of 20 outside, a 3 sigma band of 18.05 to 22.07 against 17.20 to 23.31
       for attempt 5, and 5.29 mW at ss_cold against 4.39 mW. Vx, vcas and M2's margin held.
    5. The design of this release: the release's mirror with M3c at M2's 0.14 um and the fast
@@ -147,9 +149,10 @@ M1's finger width
    and the switch take 0.24 dB and M2 and M2b 0.11 dB. It gives up 1.6 dB of P1dB (-21.5 dBm,
    since the gain rises 0.9 dB), 55 mV of device voltage at -10 dBm, 1.8% of the core's area,
    and moves Vx up 16 mV with the replica in 4 um fingers (0.343 V at ff_cold). S11, the Gamma
-   error, K and the bypass rows held there. It is not in this release: M3 must be M1's finger,
-   the bypass feeds one 12 um section of the mirror with the pin's 200 uA at M1's density, which
-   is one and a half 8 um fingers, and the ratio with 8 um fingers on M1 alone reads 23.5 to 24.6.
+   error, K and the bypass rows held there. It is not in this release: M3 must be M1's finger
+   (with 8 um fingers on M1 alone the ratio reads 23.5 to 24.6), and the scaled mirror that the
+   plan asks for feeds one 12 um section with the pin's 200 uA in bypass, at M1's density, which
+   is one and a half 8 um fingers.
    The finger change needs the mirror and the bypass feed planned again, with their own review.
 
 Capacitance at the cascode nodes

@@ -39,9 +39,9 @@ match element that supplies the input's real part.
 
 | block | file | contents |
 |---|---|---|
-| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cin, and Cex in a fixed part and a part that a 240 um switch removes in bypass |
-| mirror bias | `ip/lna_bias.sp` | M3 at ratio 20 cascoded by M3c on vcas, enable switches, fast start, 68 kOhm rppd gate feed |
-| replica stack | `ip/lna_replica.sp` | diode-connected M2r over a low-density diode with a triode shunt, rppd feed gated by enb, a PMOS pass from vcas to M2's gate with a pull-down for bypass, 5.6 pF on M2's gate |
+| cascode core | `ip/lna_core.sp` | M1 (240 um, 60 fingers of 4 um), M2 (480 um at L = 0.14 um) and M2b (480 um at L = 0.25 um), all rfmode 1, Cin, and Cex in a fixed part and a part that a 240 um switch removes in bypass |
+| mirror bias | `ip/lna_bias.sp` | M3 at ratio 20 cascoded by M3c (M2's finger and length) on vcas, enable switches, fast start held until the reference settles, 68 kOhm rppd gate feed |
+| replica stack | `ip/lna_replica.sp` | diode-connected M2r (48 um in twelve fingers at L = 0.14 um) over a low-density diode with a triode shunt, rppd feed gated by enb, a PMOS pass from vcas to M2's gate with a pull-down for bypass, 5.6 pF on M2's gate |
 | tank | `ip/lna_tank.sp` | 480 fF fixed cap, 7.3 kOhm rppd load, 3-bit bank whose units each carry a divider capacitor, off plates held at VDD/2 by a tap that enable cuts |
 | bypass | `ip/lna_bypass.sp` | 560 ohm rppd attenuator, two series switches with a shunt switch between them, 20 um cap_cmim into out, 430 ohm match element at the pad, and the drive from enb and byp |
 | assembly | `ip/lna_top.sp` | the five blocks, the RF pad and its 2 kV diode pair, as drawn |
