@@ -93,7 +93,7 @@ run the blocks alone. The tank's own bench uses a stand-in for the core (0.41 pF
    * - largest device voltage at 1.32 V, code 0, input P1dB (bank_stress)
      - 1.36 V
      - 1.35 V
-     - 1.43 V
+     - 1.44 V
    * - bias pin voltage (bias_block)
      - 0.488 V
      - 0.561 V
