@@ -185,6 +185,11 @@ def track_start(bbox):
     return bbox.left + 0.15, (bbox.bottom + bbox.top) / 2
 
 
+def track_end(bbox):
+    """Centre of the right 0.3 um of a horizontal metal2 track."""
+    return bbox.right - 0.15, (bbox.bottom + bbox.top) / 2
+
+
 # gate: the core's gate strip, straight down onto the bias block's gate feed track
 gate_x, gate_y = strip_end(core_gate)
 drop2(gate_x, gate_y)
@@ -207,9 +212,11 @@ box("via1", bias_vcas[0] - 0.095, bias_vcas[1] - 0.095, bias_vcas[0] + 0.095, bi
 box("metal2", bias_vcas[0] - 0.45, bias_vcas[1] - 0.15, bias_vcas[0] + 0.15, bias_vcas[1] + 0.15)
 risers_to_track([replica_vcas, bias_vcas], VCAS_Y)
 
-# enb: the bias inverter's output to the replica's and the tank's enable gates
+# enb: the bias inverter's output to the replica's and the tank's enable gates. The replica's
+# riser leaves from the right end of its track, past the core's edge: from the left end it sat
+# within 0.4 um of m2's gate riser, and on a narrower core the two met.
 enb_points = [bias(*track_start(bias_block.port("enb", M2)[0])),
-              replica(*track_start(replica_block.port("enb", M2)[0]))]
+              replica(*track_end(replica_block.port("enb", M2)[0]))]
 tank_enb_strip = tank_block.port("enb", M2)[0]
 enb_points.append(tank((tank_enb_strip.left + tank_enb_strip.right) / 2, tank_enb_strip.bottom + 0.15))
 risers_to_track(enb_points, ENB_Y)
