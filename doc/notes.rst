@@ -490,6 +490,15 @@ Pad to active spacing
    The diodes first stood 8 um from the pad, and the kit's deck flags Pad.d1R (11.2 um from a pad
    to active). They now stand 11.9 um from it.
 
+A riser that met M2's gate on a narrower core
+   The planted m1_decade fault draws M1 a decade narrow, so the core is 9 um narrower and M2's
+   gate riser into the channel moves left with it. After M2 went to 0.14 um it landed on the
+   replica's enable riser, which left from the left end of the replica's enb track, and the
+   fault's build failed LVS (cas joined to enb) in CI, so the fault never ran. On the design
+   itself the two risers were 9 um apart, and before M2's change they sat 0.4 um apart on the
+   fault's layout. The replica's riser now leaves from the right end of its track, past the
+   core's edge, and both layouts match; the kit's DRC passes on the assembly.
+
 Bypass gain step
 ----------------
 
