@@ -138,16 +138,16 @@ Amplifier (en = 1, byp = 0)
      - Source
      - Limit
    * - NF from 50 ohm at 290 K, 2.40 to 2.48 GHz (noise)
-     - 2.21
-     - 2.78 to 2.87
+     - 2.22
+     - 2.78 to 2.88
      - 3.69
      - dB
      - extracted
      - 4.0 (stretch 3.0 at tt)
    * - S11, 2.40 to 2.48 GHz (rf)
      - -14.2
-     - -13.4 to -12.6
-     - -12.3
+     - -13.5 to -12.7
+     - -12.4
      - dB
      - extracted
      - -8
@@ -166,8 +166,8 @@ Amplifier (en = 1, byp = 0)
      - extracted
      - 0.25
    * - least Rollett K, 0.1 to 10 GHz (rf)
-     - 6.23
-     - 7.76
+     - 6.33
+     - 7.88
      -
      -
      - extracted
@@ -181,7 +181,7 @@ Amplifier (en = 1, byp = 0)
      - below 1
    * - supply power with the bias current (function)
      -
-     - 5.08
+     - 5.09
      -
      - mW
      - extracted
@@ -195,20 +195,20 @@ Amplifier (en = 1, byp = 0)
      - -25
    * - IIP3, tones at 2.44 and 2.45 GHz (iip3)
      -
-     - -5.2
+     - -5.1
      -
      - dBm
      - extracted
      - -12 (stretch)
    * - mirror ratio (function)
-     - 20.03
-     - 20.25
-     - 20.45
+     - 20.08
+     - 20.29
+     - 20.31
      -
      - extracted
      - 19 to 21
    * - enable to settled bias (function)
-     - 78
+     - 77
      - 95
      - 136
      - ns
@@ -224,7 +224,7 @@ Amplifier (en = 1, byp = 0)
    * - model gain at 2.45 GHz (model)
      - 24.73
      - 25.89
-     - 26.80
+     - 26.81
      - dB
      - model
      - 12
@@ -238,7 +238,7 @@ Amplifier (en = 1, byp = 0)
    * - model input P1dB (model)
      - -21.2
      - -19.8
-     - -18.8
+     - -18.7
      - dBm
      - model
      - printed
@@ -257,7 +257,7 @@ Bypass (en = 1, byp = 1)
      - Source
      - Limit
    * - S11, 2.40 to 2.48 GHz (rf_bypass)
-     - -13.1
+     - -13.2
      - -12.8 to -10.4
      - -9.6
      - dB
@@ -300,29 +300,29 @@ Bypass (en = 1, byp = 1)
      - -5
    * - IIP3, tones at 2.44 and 2.45 GHz (model bench, circuit)
      -
-     - 4.5
+     - 4.4
      -
      - dBm
      - extracted
      - printed
    * - largest device voltage at 0 dBm and 1.32 V (bypass_stress)
      - 1.447
-     - 1.463
+     - 1.464
      - 1.469
      - V
      - extracted
      - 1.5
    * - supply power with the bias current (mode_change)
      -
-     - 0.287
+     - 0.286
      -
      - mW
      - extracted
      - 0.5
    * - bias pin voltage in bypass (mode_change)
-     - 0.561
-     - 0.584
-     - 0.667
+     - 0.560
+     - 0.583
+     - 0.666
      - V
      - extracted
      - 0.4 to 0.7 (printed)
@@ -345,6 +345,78 @@ The bypass's P1dB lies above the top of its sweep: up to +3 dBm its gain stays w
 small-signal value (p1db_bypass at tt). The schematic figures and the crossings outside the four
 corners are in the README and in ``doc/crossings.rst``. At 1.32 V and input P1dB no device of the
 amplifier sees more than 1.39 V (ff_cold, bank_stress).
+
+Bias over mismatch
+
+The bias rows also run over 10 fixed mismatch seeds at ss_cold and ss_hot on the function bench,
+where they are scarcest. The table gives the least and largest sample, and the mean and 3 sigma
+band of the ten, from the same run. Every sample holds Vx, vcas and M2's margin. The mirror ratio
+misses its window in 4 of the 20 samples and stands in ``signoff/pending``: its spread is set by
+the kit's one length draw for the whole of M1, which the mirror's own area does not reach (design
+notes, The mirror ratio over mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 18 16 16 10
+
+   * - Parameter (function, 10 seeds)
+     - Corner
+     - Least to largest
+     - Mean (sigma)
+     - Mean - 3 sigma to mean + 3 sigma
+     - Limit
+   * - cascode node Vx (V)
+     - ss_cold
+     - 0.2573 to 0.2682
+     - 0.2611 (0.0034)
+     - 0.2508 to 0.2715
+     - 0.25 to 0.35
+   * - cascode node Vx (V)
+     - ss_hot
+     - 0.2636 to 0.2750
+     - 0.2679 (0.0035)
+     - 0.2573 to 0.2784
+     - 0.25 to 0.35
+   * - vcas (V)
+     - ss_cold
+     - 0.8935 to 0.8971
+     - 0.8954 (0.0013)
+     - 0.8916 to 0.8992
+     - 0.9 or less
+   * - M2 above its saturation voltage (V)
+     - ss_cold
+     - 0.1093 to 0.1171
+     - 0.1125 (0.0025)
+     - 0.1052 to 0.1199
+     - 0.1 or more
+   * - M2 above its saturation voltage (V)
+     - ss_hot
+     - 0.1228 to 0.1311
+     - 0.1266 (0.0026)
+     - 0.1188 to 0.1343
+     - 0.1 or more
+   * - mirror ratio
+     - ss_cold
+     - 17.82 to 21.88
+     - 20.25 (1.02)
+     - 17.20 to 23.31
+     - 19 to 21, missed
+   * - mirror ratio
+     - ss_hot
+     - 18.36 to 21.78
+     - 20.42 (0.85)
+     - 17.85 to 22.98
+     - 19 to 21, missed
+
+Noise stretch targets
+
+The project's own stretch targets (2.4 dB at tt, 3.2 dB at ss_hot and at ff, 105 C, 1.08 V) are
+not met: 2.78 to 2.88 dB at tt, 3.54 to 3.69 dB at ss_hot and 3.56 to 3.68 dB at the crossing,
+from the same run. The noise breakdown at 2.45 GHz (``make breakdown`` and the same bench at
+ss_hot, on this release) gives F - 1 = 0.923 at tt (M1 0.484, M2 0.155, M2b 0.147, the rest 0.137)
+and 1.305 at ss_hot (M1 0.642, M2 0.221, M2b 0.251), against 0.920 and 1.305 on the release before
+this one. The levers were measured one by one and only the 8 um finger moves the figure
+by more than 0.1 dB (Finger split, below, and the design notes, Noise levers).
 
 Curves
 ------
@@ -435,7 +507,7 @@ Ls and the mirror ratio
 
 Largest safe input
    In the amplifier mode the largest device voltage at 1.32 V is 1.39 V at input P1dB and
-   reaches 1.58 V at -10 dBm (ss_cold, bank_stress), above the 1.5 V rating, so inputs above P1dB
+   reaches 1.59 V at -10 dBm (ss_cold, bank_stress), above the 1.5 V rating, so inputs above P1dB
    (about -20 dBm) are not a supported state of that mode. In bypass every device on the pad,
    gate and path nodes stays at or under 1.47 V at 0 dBm and 1.32 V (bypass_stress at tt,
    ff_cold and ss_cold), so inputs up to 0 dBm are served by the bypass.

@@ -174,9 +174,10 @@ The bypass's off path
    Both pad resistors cut bound the path's cost at 0.025 dB at tt and 0.037 dB at ss_hot, and the
    switches' junctions take a third of it (0.008 and 0.012 dB). No change was made.
 
-After the changes of this release (replica and M2's length) the breakdown is unchanged: F - 1 =
-0.920 at tt and 1.301 at ss_hot, NF 2.78 to 2.88 dB at tt and 3.53 to 3.68 dB at ss_hot (signoff
-sim of noise_breakdown and noise on 92a061a). The stretch targets of 2.4 dB at tt and 3.2 dB at
+After the changes of this release (the replica, M2's and M3c's length, the longer fast start)
+the breakdown is nearly unchanged: F - 1 = 0.923 at tt (M1 0.484, M2 0.155, M2b 0.147) and 1.305
+at ss_hot (signoff sim of noise_breakdown on 942c71f), and NF 2.78 to 2.88 dB at tt and 3.54 to
+3.69 dB at ss_hot (the CI run of this release). The stretch targets of 2.4 dB at tt and 3.2 dB at
 ss_hot and at the hot crossing are not met.
 
 Compression and device stress

@@ -108,29 +108,33 @@ The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the wo
 
 | figure (bench) | schematic, tt | schematic, worst | extracted, tt | extracted, worst | limit |
 |---|---|---|---|---|---|
-| noise figure, 2.40 to 2.48 GHz (noise) | 2.89 dB | 3.54 dB, ss_hot | 2.78 to 2.87 dB | 3.69 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt) |
-| S11, 2.40 to 2.48 GHz (rf) | -9.5 dB | -8.2 dB, ff_cold | -12.6 dB | -12.3 dB, ss_hot | -8 dB |
+| noise figure, 2.40 to 2.48 GHz (noise) | 2.89 dB | 3.55 dB, ss_hot | 2.78 to 2.88 dB | 3.69 dB, ss_hot | 4.0 dB (stretch 3.0 dB at tt; own stretch 2.4 dB at tt, 3.2 dB at ss_hot, missed) |
+| S11, 2.40 to 2.48 GHz (rf) | -9.5 dB | -8.2 dB, ff_cold | -12.7 dB | -12.4 dB, ss_hot | -8 dB |
 | gain, available source voltage to mixer gate, 2.45 GHz (rf) | 24.9 dB | 23.8 dB, ss_hot | 25.9 dB | 24.7 dB, ss_hot | 12 dB |
-| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.081 | 0.101, ff_cold | 0.103 | 0.123, ff_cold | 0.25 |
-| least Rollett K, 0.1 to 10 GHz (rf) | 11.2 | 9.28, ff_cold | 7.76 | 6.23, ss_cold | above 1 |
+| abs(Gamma_opt - conj(Gamma_in)), 2.45 GHz (noise) | 0.081 | 0.102, ff_cold | 0.103 | 0.123, ff_cold | 0.25 |
+| least Rollett K, 0.1 to 10 GHz (rf) | 11.3 | 9.37, ff_cold | 7.88 | 6.33, ss_cold | above 1 |
 | largest abs(Delta), 0.1 to 10 GHz (rf) | 0.882 | 0.890, ss_cold | 0.909 | 0.920, ss_cold | below 1 |
-| supply power with the bias current (function) |  |  | 5.08 mW |  | 10.4 mW |
+| supply power with the bias current (function) |  |  | 5.09 mW |  | 10.4 mW |
 | input P1dB, single tone (p1db) |  |  | -19.9 dBm |  | -25 dBm |
-| IIP3, tones at 2.44 and 2.45 GHz (iip3) |  |  | -5.2 dBm |  | -12 dBm (stretch) |
+| IIP3, tones at 2.44 and 2.45 GHz (iip3) |  |  | -5.1 dBm |  | -12 dBm (stretch) |
 | transient gain from enable (function) |  |  | 25.9 dB | 24.7 dB, ss_hot | 12 dB |
-| gain over 10 mismatch samples at tt (rf) |  |  | 25.73 to 26.06 dB |  | 12 dB |
-| cascode node Vx (function) |  |  | 0.297 V | 0.2523 V, ss_hot | 0.25 to 0.35 V |
-| M2 above its saturation voltage (function) |  |  |  | 0.119 V, ss_cold | 0.1 V at ss_cold and ss_hot |
-| mirror ratio (function) |  |  | 20.25 | 20.45, ss_hot | 19 to 21 |
-| bias pin voltage while enabled (function) |  |  | 0.583 V | 0.666 V, ss_cold | 0.4 to 0.7 V |
+| gain over 10 mismatch samples at tt (rf) |  |  | 25.42 to 26.20 dB |  | 12 dB |
+| cascode node Vx (function) |  |  | 0.310 V | 0.2619 V, ss_cold | 0.25 to 0.35 V |
+| Vx over 10 mismatch seeds, ss_cold and ss_hot (function) |  |  |  | 0.2573 V, ss_cold | 0.25 to 0.35 V |
+| M2 above its saturation voltage (function) |  |  |  | 0.113 V, ss_cold | 0.1 V at ss_cold and ss_hot |
+| M2 above its saturation voltage over 10 mismatch seeds (function) |  |  |  | 0.109 V, ss_cold | 0.1 V |
+| mirror ratio (function) |  |  | 20.29 | 20.31, ff_cold | 19 to 21 |
+| mirror ratio over 10 mismatch seeds, ss_cold and ss_hot (function) |  |  |  | 17.82 to 21.88, 4 of 20 outside | 19 to 21, missed |
+| bias pin voltage while enabled (function) |  |  | 0.582 V | 0.666 V, ss_cold | 0.4 to 0.7 V |
 | vcas at ss_cold (function) |  |  |  | 0.896 V | 0.9 V |
+| vcas at ss_cold over 10 mismatch seeds (function) |  |  |  | 0.8971 V | 0.9 V |
 | enable to settled bias (function) |  |  | 95 ns | 136 ns, ss_cold | 1000 ns |
 | current with enable low (function) |  |  | 0.014 uA | 0.045 uA, ff_cold | 1 uA |
-| current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.48 uA | 1 uA |
+| current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.49 uA | 1 uA |
 | NF at ff, 105 C, 1.08 V (noise) |  |  |  | 3.68 dB | 4.0 dB |
 | largest device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.39 V, ff_cold | 1.5 V |
 | largest bank device voltage, 1.32 V, input P1dB, code 0 (bank_stress) |  |  | 1.36 V | 1.37 V, ff_cold | 1.5 V |
-| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) |  |  | 1.45 V | 1.58 V, ss_cold | printed only |
+| largest device voltage at -10 dBm, 1.32 V, code 0 (bank_stress) |  |  | 1.45 V | 1.59 V, ss_cold | printed only |
 | model gain at 2.45 GHz (model) |  |  | 25.89 dB | 24.73 dB, ss_hot | 12 dB |
 | model gain minus transistor gain (model) |  |  | -0.009 dB | -0.012 dB, ff_cold | -0.5 to 0.5 dB |
 | model input P1dB (model) |  |  | -19.8 dBm | -21.2 dBm, ff_cold | printed beside p1db |
@@ -146,24 +150,27 @@ In bypass (en and byp high), on the extracted assembly:
 | noise figure, 2.40 to 2.48 GHz (noise_bypass) | 17.8 to 18.1 dB |  | printed (20 dB) |
 | input P1dB, single tone up to +3 dBm (p1db_bypass) | above 3.0 dBm |  | -5 dBm |
 | largest device voltage at 0 dBm, 1.32 V (bypass_stress) | 1.46 V | 1.47 V, ss_cold | 1.5 V |
-| largest diode forward current at 0 dBm, 1.32 V (bypass_stress) | 52.9 uA |  | printed (1000 uA) |
-| largest switch junction forward current at 0 dBm, 1.32 V (bypass_stress) | 1.10 uA |  | printed (10 uA) |
+| largest diode forward current at 0 dBm, 1.32 V (bypass_stress) | 53.4 uA |  | printed (1000 uA) |
+| largest switch junction forward current at 0 dBm, 1.32 V (bypass_stress) | 1.11 uA |  | printed (10 uA) |
 | supply power with the bias current (mode_change) | 0.287 mW |  | 0.5 mW |
-| bias pin voltage (mode_change) | 0.584 V | 0.667 V, ss_cold | printed (0.4 to 0.7 V) |
+| bias pin voltage (mode_change) | 0.583 V | 0.666 V, ss_cold | printed (0.4 to 0.7 V) |
 | byp edge to the gain within 1 dB of the new mode's (mode_change) | 82 ns | 159 ns, ss_cold | 1 us |
 | model gain minus transistor gain (model) | -0.0002 dB | 0.001 dB, ss_hot | -0.5 to 0.5 dB |
 
 The model figures come from the model bench (`tools/model_bench.py`), which takes the model's
 parameters from runs of the extracted assembly at the same corner (the front with its output held,
 and the tank coil with the mixer load, in both modes) and runs the model in Icarus. The extracted
-run is the one that `.ci/run` made on this release. It ends with SIGNOFF PASS, with every row met
-at every corner, and `signoff/pending` lists only the bias rows over mismatch, which are not built
-yet. The bypass's NF cost in the amplifier mode is 0.053 dB at tt, 0.071 dB at ss_hot and
+run is the one that `.ci/run` made on this release. It ends with SIGNOFF OPEN: every row is met at
+every corner except the mirror ratio over mismatch, which `signoff/pending` lists with its figure
+after five recorded attempts (design notes, The mirror ratio over mismatch), beside the project's
+own noise stretch targets, which are printed and gate nothing. The bias rows over mismatch run
+10 fixed seeds at ss_cold and ss_hot; their means and 3 sigma bands are in the datasheet. The
+bypass's NF cost in the amplifier mode is 0.053 dB at tt, 0.071 dB at ss_hot and
 0.059 dB at ff, 105 C, 1.08 V, the largest NF over the band against the release before the bypass
 rebuilt and run on the same bench. The datasheet is `doc/datasheet.rst`. The crossings outside the
 four corners are in `doc/crossings.rst`, the design notes in `doc/notes.rst` and the review of the
 plan in `doc/design_review.rst`. Above the amplifier's P1dB the swing keeps growing, so at -10 dBm a
-device sees up to 1.58 V at ss_cold and 1.32 V, and strong inputs are taken in bypass.
+device sees up to 1.59 V at ss_cold and 1.32 V, and strong inputs are taken in bypass.
 
 ## Tools
 
