@@ -705,7 +705,7 @@ The length of CI
    times). The model bench alone takes about 16 minutes at tt, mostly the circuit's IIP3 sweeps
    in both modes, and on the faulted circuit its compression search stepped on from -20 to 0 dBm.
    The other faults took under a minute each. The fault stays as planted; a shorter model bench
-   is open work. With the bias rows over mismatch (40 more function runs) ``.ci/run`` took 2945 s
+   is open work. With the bias rows over mismatch (20 more function runs) ``.ci/run`` took 2945 s
    on a clean clone of 942c71f, the faults 1522 s of it.
 
 Two layout builds side by side
