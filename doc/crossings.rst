@@ -107,7 +107,8 @@ run the blocks alone. The tank's own bench uses a stand-in for the core (0.41 pF
      - 1, 1.56%
      - 6, 1.40%
 
-Every block works at the three crossings and every row of the sign-off configuration holds there.
+Every block works at the three crossings and every gating row of the sign-off configuration holds
+there; the noise stretch rows, which gate nothing, are missed.
 Two cases are kept as rows of the sign-off configuration, because they come nearest to a limit or
 failed before:
 

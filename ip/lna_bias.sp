@@ -19,7 +19,8 @@ xpass top enb ibias ibias sg13_lv_pmos w=80u l=0.13u ng=40
 * smaller vds)
 xm3c top vcas mid vss sg13_lv_nmos w=20u l=0.14u ng=5
 * m1's finger at ratio 20, its source on vss: ls's dc resistance of 0.1 to 0.3 ohm lifts m1's
-* source by under 1.2 mV, about 1% of its current. The ratio read 19.75 to 20.32 over the corners.
+* source by under 1.2 mV, about 1% of its current. The ratio reads 20.08 to 20.31 over the
+* corners in the function bench, with 0.2 ohm.
 xm3 mid ref vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 
 * reference decoupling
