@@ -681,6 +681,16 @@ M2's margin from a probe finger
    current within 5%. On the same ss_cold run the two readings agree: 0.11919 V from M2 against
    0.11916 V from the probe (hand deck of the function run, extracted).
 
+The bias still creeping in the function bench's window
+   The bench reads the bias from 300 to 390 ns. On the lowest mismatch seed at ss_cold (sample 8
+   of the CI run on 942c71f), a hand deck of that run with the window moved to 1.40 to 1.49 us
+   read the ratio 17.61 against 17.82, vcas 0.8978 V against 0.8973 V, Vx 0.2695 V against
+   0.2682 V and M2's margin 0.1168 V against 0.1171 V. In the bench's own window M1's current
+   moved by 0.08% per 100 ns, and vcas rose 1.9 mV. So the window reads the ratio about 1% high
+   and vcas 0.5 mV low at that seed. Neither hides a miss of these rows: the ratio row is missed
+   either way, and vcas stays 2.2 mV under 0.9 V. A longer window costs about 1.1 us of transient
+   a run, 20 runs in CI, and is not taken.
+
 A time-zero point that never settles
    The function bench starts with en low and the tank on code 1 at ss_cold, where the tank's cut
    tap chain, the bypass drive's nand stack and the bias block's off stack are held by leakage
