@@ -46,7 +46,7 @@ run the blocks alone. The tank's own bench uses a stand-in for the core (0.41 pF
      - 0.486 uA
      - 0.045 uA
      - 0.018 uA
-   * - enable to settled bias (function)
+   * - enable to settled bias, from start-up (function)
      - 65 ns
      - 92 ns
      - 105 ns

@@ -85,7 +85,7 @@ Ports
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
-     -
+     - ideal at the pins (datasheet, Ground)
 
 Modes
 -----
@@ -207,7 +207,7 @@ Amplifier (en = 1, byp = 0)
      -
      - extracted
      - 19 to 21
-   * - enable to settled bias (function)
+   * - enable to settled bias, from start-up (function)
      - 77
      - 95
      - 136
@@ -505,6 +505,12 @@ Ls and the mirror ratio
    (dc operating point of the function bench's extracted netlists). A down-bond outside that
    range moves the ratio by about 5% an ohm.
 
+Ground
+   Every figure holds with vdd and vss ideal at the pins and Ls returned to the ground of the rf
+   source. Inductance between the chip's vss and that ground, whether Ls shares it or has a
+   down-bond of its own, detunes the input match and brings Rollett K below 1, so it is not a
+   supported state.
+
 Largest safe input
    In the amplifier mode the largest device voltage at 1.32 V is 1.39 V at input P1dB and
    reaches 1.59 V at -10 dBm (ss_cold, bank_stress), above the 1.5 V rating, so inputs above P1dB
@@ -530,11 +536,14 @@ Model linearity
    needs IIP3 should take the circuit's figure.
 
 Enable timing
-   After en rises, M1's current comes within 10% of its final value within 140 ns at every corner
-   (136 ns at ss_cold, function bench) and the gain follows. vcas settles before the fast start
-   releases M1's gate, and M1's current in the bench's window lies within 2.5% of its dc value
-   (design notes, A bias that had not settled). The model holds its output at zero while en is low and comes within 10% of its final
-   gain 1 us after en rises, the settle row's limit.
+   After en rises from a power-down of several microseconds, M1's current comes within 10% of its
+   final value within 140 ns at every corner (136 ns at ss_cold, function bench, which enables
+   from start-up) and the gain follows. vcas settles before the fast start releases M1's gate,
+   and M1's current in the bench's window lies within 2.5% of its dc value (design notes, A bias
+   that had not settled). After a shorter power-down the fast start's delay has not re-armed,
+   M1's gate recharges through Rg alone, and the current and the gain fail the 1 us settle limit.
+   The model holds its output at zero while en is low and comes within 10% of its final gain 1 us
+   after en rises, the settle row's limit, as the circuit does after a long power-down.
 
 Tank code
    The code is chosen once per corner, as the code of largest gain at 2.44 GHz with the mixer load

@@ -151,6 +151,12 @@ Found by the benches
        stacked device M2b with its gate at VDD divides the core's swing, and each bank unit divides
        its own off voltage with a second cap_cmim from its bottom plate to ground.
      - device_voltage and bank_stress rows at 1.32 V at tt, ff_cold and ss_cold.
+   * - S3
+     - Ground inductance detunes the match and brings K below 1; after a short power-down M1's
+       gate recharges through Rg alone.
+     - serious
+     - Datasheet narrowed; circuit unchanged.
+     - Datasheet (Ground, Enable timing).
 
 Second round
 ------------

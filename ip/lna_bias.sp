@@ -37,6 +37,8 @@ xrg ref gate vss rppd w=0.5u l=21.725u b=5
 * 104 kOhm and 2.8 pF hold xboost on for about 150 to 300 ns. The reference settles with vcas, and
 * with 1.9 pF the gate was released a few mV high at ss_hot, which rg then took microseconds to
 * remove (the ratio read 2% high in the function bench's window).
+* dly charges only while en is low, so after a power-down shorter than that delay xboost stays
+* off and rg alone recharges the gate (datasheet, Enable timing).
 xdlyr enb dly vss rppd w=0.5u l=24.365u b=7
 xdlyc dly vss cap_cmim w=36u l=54u
 * minimum-size inverter

@@ -35,7 +35,7 @@ match element that supplies the input's real part.
 | en | in | 1.2 V CMOS | 1 enables, 0 opens the ibias path and every branch current |
 | byp | in | 1.2 V CMOS | 1 selects the bypass gain step (with en high), 0 the amplifier |
 | tune2:0 | in | 1.2 V CMOS | tank code, binary, chosen once per corner |
-| vdd, vss | supply | 1.08 to 1.32 V | |
+| vdd, vss | supply | 1.08 to 1.32 V | ideal at the pins (datasheet, Ground) |
 
 | block | file | contents |
 |---|---|---|
@@ -128,7 +128,7 @@ The worst corner is the one of tt, ss_hot, ff_cold and ss_cold that gives the wo
 | bias pin voltage while enabled (function) |  |  | 0.582 V | 0.666 V, ss_cold | 0.4 to 0.7 V |
 | vcas at ss_cold (function) |  |  |  | 0.896 V | 0.9 V |
 | vcas at ss_cold over 10 mismatch seeds (function) |  |  |  | 0.8971 V | 0.9 V |
-| enable to settled bias (function) |  |  | 95 ns | 136 ns, ss_cold | 1000 ns |
+| enable to settled bias, from start-up (function) |  |  | 95 ns | 136 ns, ss_cold | 1000 ns |
 | current with enable low (function) |  |  | 0.014 uA | 0.045 uA, ff_cold | 1 uA |
 | current with enable low at ff, 105 C, 1.08 V (function) |  |  |  | 0.49 uA | 1 uA |
 | NF at ff, 105 C, 1.08 V (noise) |  |  |  | 3.68 dB | 4.0 dB |
