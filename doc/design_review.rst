@@ -152,11 +152,11 @@ Found by the benches
        its own off voltage with a second cap_cmim from its bottom plate to ground.
      - device_voltage and bank_stress rows at 1.32 V at tt, ff_cold and ss_cold.
    * - S3
-     - Ground inductance detunes the match and brings K below 1; after a short power-down M1's
-       gate recharges through Rg alone.
+     - Runs outside the benches: ground inductance detunes the match and brings K below 1; after
+       a short power-down M1's gate recharges through Rg alone.
      - serious
      - Datasheet narrowed; circuit unchanged.
-     - Datasheet (Ground, Enable timing).
+     - No bench; the datasheet states both (Ground, Enable timing).
 
 Second round
 ------------
